@@ -1,0 +1,50 @@
+# krebb build and runs
+SHELL := /bin/bash
+BUILD := build
+CTRL_LIB := $(BUILD)/ctrl/krebb_ctrl_cosim.so
+RTL := rtl/krebb_ctrl.sv rtl/krebb_ctrl_cosim.v
+
+PYTHON ?= python3
+
+.PHONY: all ctrl loop test signoff early plot lint clean
+
+all: ctrl
+
+# Controller as a Verilator library for d_cosim
+ctrl: $(CTRL_LIB)
+
+$(CTRL_LIB): $(RTL)
+	rm -rf $(BUILD)/ctrl && mkdir -p $(BUILD)/ctrl
+	cd $(BUILD)/ctrl && ngspice vlnggen -- -Wall -Wno-fatal --top-module krebb_ctrl_cosim \
+	  ../../rtl/krebb_ctrl_cosim.v ../../rtl/krebb_ctrl.sv > vlnggen.log 2>&1 \
+	  || { tail -n 40 vlnggen.log; exit 1; }
+	test -f $@ || { tail -n 40 $(BUILD)/ctrl/vlnggen.log; exit 1; }
+
+lint:
+	verilator --lint-only -Wall -sv --top-module krebb_ctrl_cosim $(RTL)
+
+# The loop at typical
+loop: ctrl
+	signoff sim signoff/krebb.toml loop --corner tt
+
+# Every configuration in signoff/
+signoff: ctrl
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/corners.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# Early block figures over the corners (outside CI), recorded in doc/early_figures.md
+early: ctrl
+	$(PYTHON) tools/early_figures.py --output doc/early_figures.md
+
+# Loop plot from the last `make loop`; needs matplotlib (requirements-plot.txt)
+plot:
+	$(PYTHON) tools/plot_loop.py $(BUILD)/signoff/krebb.sim.loop/spec/loop/tt/loop_cycles.txt \
+	  --output doc/loop_tt.png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,38 @@
+* krebb_pline: PMOS-starved monitor line
+.subckt krebb_pline IN OUT VBN VBP VDD VSS VPW VNW
+
+* input stage
+Xinputn fall0 IN VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
+Xinputp fall0 IN VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ minimum
+
+* starved stage 1
+Xstarve1 rise1 VBP head1 VNW sky130_fd_pr__pfet_01v8 W=100 L=2 as=29 ad=29 ps=200.58 pd=200.58  $ widest in the bins at 400 um^2 in all
+Xpullup1 head1 fall0 VDD VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ charges the head fast
+Xreset1 rise1 fall0 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum: reset edge only
+
+* restoring stage 1
+Xrestorep1 fall1 rise1 VDD VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ strong P: high trip point
+Xrestoren1 fall1 rise1 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak N: high trip point
+
+* starved stage 2
+Xstarve2 rise2 VBP head2 VNW sky130_fd_pr__pfet_01v8 W=100 L=2 as=29 ad=29 ps=200.58 pd=200.58  $ widest in the bins at 400 um^2 in all
+Xpullup2 head2 fall1 VDD VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ charges the head fast
+Xreset2 rise2 fall1 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum: reset edge only
+
+* restoring stage 2
+Xrestorep2 fall2 rise2 VDD VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ strong P: high trip point
+Xrestoren2 fall2 rise2 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak N: high trip point
+
+* output stage
+Xoutputn OUT fall2 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
+Xoutputp OUT fall2 VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ minimum
+
+* wire loads
+Cw_fall0 fall0 VSS 0.9f
+Cw_head1 head1 VSS 1f
+Cw_rise1 rise1 VSS 1f
+Cw_fall1 fall1 VSS 0.9f
+Cw_head2 head2 VSS 1f
+Cw_rise2 rise2 VSS 1f
+Cw_fall2 fall2 VSS 0.9f
+.ends krebb_pline

@@ -1,0 +1,157 @@
+* krebb_wdrv_p: P-well pump, EN clamp and limit comparator
+.subckt krebb_wdrv_p UP DN FINE EN WELL LIM VDD VSS
+
+* current reference
+Xcore_diode bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ weak inversion
+Xcore_ratio bias_p bias_n core_source VSS sky130_fd_pr__nfet_01v8 W=16 L=2 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ four diodes wide, UT ln 4 across the triode stack
+Xcore_degen_a core_source bias_r core_degen VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ triode, long and narrow for a 65 nA unit
+Xcore_degen_b core_degen bias_r VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ second half of the triode length
+Xcore_mirror bias_n bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ long L against supply pull
+Xcore_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ matched to the mirror
+Xcore_feed bias_r bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ one unit into the gate stack
+Xcore_gate_a bias_r bias_r core_gate_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ strong inversion, sets the triode gate drive
+Xcore_gate_b core_gate_1 bias_r core_gate_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
+Xcore_gate_c core_gate_2 bias_r core_gate_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
+Xcore_gate_d core_gate_3 bias_r core_gate_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
+Xcore_gate_e core_gate_4 bias_r VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
+
+* start-up
+Xstartup_feed core_on bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ about a quarter unit, shows the core conducting
+Xstartup_diode core_on core_on VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ quarter unit, same density as the core diode
+Xstartup_pull startup bias_r VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak pull-up, near threshold once the core runs
+Xstartup_sense startup core_on VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ outruns the pull-up once the core runs
+Xstartup_kick bias_p startup VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ slews the PMOS gates while the core is off
+
+* limit reference
+* The reference sits about 15 mV under the 0.44 V target because the comparator needs
+* about 130 ns to trip while a coarse pulse lifts the well by 0.23 V/us.
+Xref_feed ref bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ one unit
+Xref_vgs ref ref VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=2 as=5.22 ad=5.22 ps=36.58 pd=36.58  $ weak inversion, about 0.425 V at 27 C
+
+* limit comparator
+Xcomp_source comp_tail bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2  $ two units, sets the speed at the trip
+Xcomp_in_well comp_mirror WELL comp_tail comp_tail sky130_fd_pr__pfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ body on the tail for headroom at 1.4 V
+Xcomp_in_ref comp_out ref comp_tail comp_tail sky130_fd_pr__pfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ matched to the well input
+Xcomp_load_diode comp_mirror comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ small mirror load, light output node
+Xcomp_load comp_out comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror load
+Xcomp_gain comp_gain_out comp_out VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2  $ twice the load, balances the second stage at the trip
+Xcomp_gain_load comp_gain_out bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2  $ two units, idle at zero current below the limit
+
+* limit and enable logic
+Xlim_inv1_n at_limit comp_gain_out VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xlim_inv1_p at_limit comp_gain_out VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xlim_inv2_n limit_b at_limit VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xlim_inv2_p limit_b at_limit VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xen_inv_n en_b EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xen_inv_p en_b EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xen_buf_n enable en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xen_buf_p enable en_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xfine_inv_n fine_b FINE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xfine_inv_p fine_b FINE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xlim_nor_a LIM limit_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xlim_nor_b LIM en_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xlim_nor_c lim_nor_mid limit_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xlim_nor_d LIM en_b lim_nor_mid VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+
+* forward gating
+Xfwd_nand_a fwd_b UP fwd_nand_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xfwd_nand_b fwd_nand_1 enable fwd_nand_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xfwd_nand_c fwd_nand_2 limit_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xfwd_nand_d fwd_b UP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xfwd_nand_e fwd_b enable VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xfwd_nand_f fwd_b limit_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xfwdc_nor_a fwd_coarse_on fwd_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xfwdc_nor_b fwd_coarse_on FINE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xfwdc_nor_c fwdc_nor_mid fwd_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xfwdc_nor_d fwd_coarse_on FINE fwdc_nor_mid VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xfwdf_nor_a fwd_fine_on fwd_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xfwdf_nor_b fwd_fine_on fine_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xfwdf_nor_c fwdf_nor_mid fwd_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xfwdf_nor_d fwd_fine_on fine_b fwdf_nor_mid VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+
+* reverse gating
+Xrev_nand_a rev_b DN rev_nand_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xrev_nand_b rev_nand_1 enable VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xrev_nand_c rev_b DN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xrev_nand_d rev_b enable VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xrevc_nor_a rev_coarse_on rev_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xrevc_nor_b rev_coarse_on FINE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xrevc_nor_c revc_nor_mid rev_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xrevc_nor_d rev_coarse_on FINE revc_nor_mid VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xrevf_nor_a rev_fine_on rev_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xrevf_nor_b rev_fine_on fine_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
+Xrevf_nor_c revf_nor_mid rev_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+Xrevf_nor_d rev_fine_on fine_b revf_nor_mid VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
+
+* forward source
+Xfwd_feed fwd_bias bias_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4  $ four units
+Xfwd_diode fwd_bias fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror unit, short L keeps the gate charge small
+Xfwd_bias_cap fwd_bias VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50  $ 5 pF holds the gate line against drain kicks
+Xfwd_casc_feed fwd_cascode_bias bias_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit
+Xfwd_casc_diode fwd_cascode_bias fwd_cascode_bias VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=12 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ long L, leaves the mirror about 0.2 V
+Xfwd_cascode_cap fwd_cascode_bias VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF against the switch kick
+Xfwd_coarse fwd_coarse_drain fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=72  $ mirror units
+Xfwd_coarse_casc fwd_coarse_switch fwd_cascode_bias fwd_coarse_drain VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=72  $ one per mirror unit
+Xfwd_coarse_sw fwd_coarse_switch fwd_coarse_on WELL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ under 50 mV drop
+Xfwd_fine fwd_fine_drain fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=20  $ mirror units
+Xfwd_fine_casc fwd_fine_switch fwd_cascode_bias fwd_fine_drain VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=20  $ one per mirror unit
+Xfwd_fine_sw fwd_fine_switch fwd_fine_on WELL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ under 50 mV drop
+
+* reverse sink
+Xrev_feed rev_bias bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2  $ two units
+Xrev_diode rev_bias rev_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror unit
+Xrev_bias_cap rev_bias VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50  $ 5 pF, returned to VDD so the line starts on the conducting side
+Xrev_coarse rev_coarse_drain rev_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=140  $ mirror units, no cascode for headroom near the rail
+Xrev_coarse_sw WELL rev_coarse_on rev_coarse_drain VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ under 50 mV drop
+Xrev_fine rev_fine_drain rev_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=35  $ mirror units
+Xrev_fine_sw WELL rev_fine_on rev_fine_drain VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ under 50 mV drop
+
+* well clamp
+Xclamp WELL en_b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ holds the well against domain leakage
+
+* wire loads
+Cw_at_limit at_limit VSS 1.1f
+Cw_bias_n bias_n VSS 1.5f
+Cw_bias_p bias_p VSS 2.5f
+Cw_bias_r bias_r VSS 2.3f
+Cw_comp_gain_out comp_gain_out VSS 1.1f
+Cw_comp_mirror comp_mirror VSS 1.1f
+Cw_comp_out comp_out VSS 0.9f
+Cw_comp_tail comp_tail VSS 1.3f
+Cw_core_degen core_degen VSS 0.7f
+Cw_core_gate_1 core_gate_1 VSS 0.7f
+Cw_core_gate_2 core_gate_2 VSS 0.7f
+Cw_core_gate_3 core_gate_3 VSS 0.7f
+Cw_core_gate_4 core_gate_4 VSS 0.7f
+Cw_core_on core_on VSS 1.1f
+Cw_core_source core_source VSS 0.7f
+Cw_en_b en_b VSS 1.7f
+Cw_enable enable VSS 1.5f
+Cw_fine_b fine_b VSS 1.5f
+Cw_fwd_b fwd_b VSS 1.9f
+Cw_fwd_bias fwd_bias VSS 1.5f
+Cw_fwd_cascode_bias fwd_cascode_bias VSS 1.5f
+Cw_fwd_coarse_drain fwd_coarse_drain VSS 0.7f
+Cw_fwd_coarse_on fwd_coarse_on VSS 1.1f
+Cw_fwd_coarse_switch fwd_coarse_switch VSS 0.7f
+Cw_fwd_fine_drain fwd_fine_drain VSS 0.7f
+Cw_fwd_fine_on fwd_fine_on VSS 1.1f
+Cw_fwd_fine_switch fwd_fine_switch VSS 0.7f
+Cw_fwd_nand_1 fwd_nand_1 VSS 0.7f
+Cw_fwd_nand_2 fwd_nand_2 VSS 0.7f
+Cw_fwdc_nor_mid fwdc_nor_mid VSS 0.7f
+Cw_fwdf_nor_mid fwdf_nor_mid VSS 0.7f
+Cw_lim_nor_mid lim_nor_mid VSS 0.7f
+Cw_limit_b limit_b VSS 1.5f
+Cw_ref ref VSS 1.1f
+Cw_rev_b rev_b VSS 1.7f
+Cw_rev_bias rev_bias VSS 1.5f
+Cw_rev_coarse_drain rev_coarse_drain VSS 0.7f
+Cw_rev_coarse_on rev_coarse_on VSS 1.1f
+Cw_rev_fine_drain rev_fine_drain VSS 0.7f
+Cw_rev_fine_on rev_fine_on VSS 1.1f
+Cw_rev_nand_1 rev_nand_1 VSS 0.7f
+Cw_revc_nor_mid revc_nor_mid VSS 0.7f
+Cw_revf_nor_mid revf_nor_mid VSS 0.7f
+Cw_startup startup VSS 0.9f
+.ends

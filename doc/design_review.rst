@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation against the kit's model
+files, by reviewers who had no part in it. A second reading of the plan and the specification found
+three more cases (R1 to R3 below), which were each checked with the shortest simulation that could
+show them. The table keeps each finding with its fix and the run or test that covers it. Where a
+cover is still pending it is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Balance steps that always moved a well forward had to be taken back by early common decisions
+       near lock. With the reverse pump 20% weaker than the forward one, the lock rule never fired.
+     - blocks the release
+     - A balance step moves the slow side forward after a late common decision and the fast side
+       reverse after an early one, so it carries no common-mode drift. Lock needs both signs in the
+       last eight common and four balance decisions.
+     - rows ``locks_typical`` and ``locks``; ``ctrl_bench`` cases with the reverse step at 0.5, 0.8
+       and 1.0 of the forward step
+   * - 2
+     - The balance bench measured the lines at each sample's own flip point, where they agree by
+       construction, so it saw only the arbiter offset.
+     - costs a row
+     - The core's wells are held at the fixed tt balance point and both line delays are measured
+       on every sample, one transient each. The arbiter offset comes from its own run.
+     - row ``balance_mismatch``; the planted fault that shrinks a starving device is pending
+   * - 3
+     - The pfet_01v8 threshold (long-channel vth0 near -1.06 V against +0.5 V) made lines built for
+       equal thresholds read "P slower" at every corner, and the skewed corners needed more well
+       range than the limit allows.
+     - blocks the release
+     - Lines sized to be equal at tt at the typical lock point, 4:1 selectivity, limit at 0.40 to
+       0.48 V from the rail at every supply.
+     - early figures (``make early``); rows ``locks`` and ``monitor_balance`` at fs and sf
+   * - 4
+     - At ss a 400 ns line made each balance-and-common pair take up to six cycles, so settling took
+       25 to 37 us.
+     - costs a row
+     - Common and balance slots alternate and a balance slot without MON_DONE is skipped, so a common
+       step comes every other cycle at every corner.
+     - row ``settle`` at ss
+   * - 5
+     - With VNW's capacitor to VSS, VNW lagged the supply ramp by 0.58 to 0.74 V until the EN clamp
+       conducted, and ``nwell_max_v`` failed on a lag the loop never caused.
+     - blocks the release
+     - Each well's MIM returns to its own rail, EN rises after the ramp, range figures run from EN,
+       and the ramp lag is printed alone.
+     - rows ``pwell_range`` and ``nwell_range``; figure ``loop.ramp_lag_v``
+   * - 6
+     - At ff and 70 C the domain's junctions draw about a microamp from each well near 0.33 V, more
+       than a sparse hold rate replaces, so LOCK kept dropping.
+     - costs the ff rows
+     - After lock a common step needs two equal decisions in a row and keeps its slot rate. With R3's
+       fine steps, a run of four equal decisions brings the coarse leg back, and a restart needs
+       sixteen.
+     - row ``locks`` at ff; ``ctrl_bench`` case with 1 mV of leakage a cycle
+   * - 7
+     - 80 um^2 per line and 200 um^2 of bias gave a 3-sigma balance error of 8.2% at 27 C.
+     - blocks the release
+     - Starving area of 100 um^2 (N-line) and 400 um^2 (P-line), bias of 400 um^2 (NMOS) and
+       800 um^2 (PMOS).
+     - row ``balance_mismatch``
+   * - 8
+     - One 8 mV balance step moves a weak-inversion line by about 8%, so dithering at lock read above
+       5% one time in three.
+     - costs a row
+     - After lock, balance steps use the fine leg, a quarter of the coarse current.
+     - row ``monitor_balance``
+   * - 9
+     - With LAUNCH stopped in the low phase the registered pump stays on, and a limit strobed by the
+       clock can no longer stop it.
+     - blocks the release
+     - The limit acts continuously in each driver and cuts the forward source itself. The loop run
+       ends with LAUNCH held low.
+     - rows ``pwell_range`` and ``nwell_range``, and R2's row
+   * - R1
+     - With "like devices" VBN and VBP can only be fractions of VDD. At 1.4 V the lines slow by one to
+       three orders of magnitude and unbalance, so the loop cannot settle at ss. The case holds: with
+       the plan's stacks the lines take 1.1 us (N) and 5.7 us (P) at ss against 39 ns at tt.
+     - blocks the release
+     - Still open. A PTAT current mirrored into poly resistors was tried first and withdrawn: it gave a
+       21% 3-sigma balance error, because a bias made as current times resistance turns every relative
+       current error into millivolts, and the specification admits no resistor. The plan's diode
+       stacks are kept for now. A bias that is both supply-independent and matched to a fraction of a
+       millivolt needs a change of the plan and its own review.
+     - ``bias`` bench (line delays at 1.4 V) and ``monitor`` bench at ss; listed in ``signoff/pending``
+   * - R2
+     - Lock needs only about 0.25 V, and half the cycles after lock drive no pump, so the lost-LAUNCH
+       test could fall in an idle cycle and both range rows could pass with a limit that is wrong or
+       never reached.
+     - costs a row
+     - After the locked window CAPTURE moves to 0.70 D0, out of reach, and LAUNCH is stopped low at
+       the first forward common step after that. Both LIM outputs must then assert.
+     - row ``limits_reached`` (``loop.lim_both``), with ``pwell_range`` and ``nwell_range``
+   * - R3
+     - Coarse common steps between sparse fine balance steps let forward and reverse pump mismatch
+       drift the monitors past 5% while LOCK stays high.
+     - costs a row
+     - After lock both common and balance steps use the fine leg, a balance step may come at every
+       balance slot, a run of four equal decisions of either kind takes the coarse leg again, and
+       twelve equal balance decisions in a row end the lock.
+     - row ``monitor_balance``; ``ctrl_bench`` cases with unequal reverse steps

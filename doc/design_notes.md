@@ -1,0 +1,133 @@
+# Design notes
+
+Each note is a failure met while designing krebb, with its cause and the fix that went in.
+
+## Domain load: false well current from the kit's well diodes
+
+The first domain load drew 78 uA from VPW at 0.45 V at tt, against 0.7 uA for its parts taken one
+at a time. The kit's pw2dn and ps2dn parasitic diodes have a near-zero series resistance, and tied
+straight to a well node beside the domain MOS they left the matrix ill-conditioned, so the solver
+returned a current that changed sign with the solver (KLU gave -16 uA, the default +22 uA for one
+diode and one MOS). A 20 ohm well resistance in series did not cure it. Each diode is now fed
+through a 0 V source, which returns the currents of the parts taken alone (0.68 uA at tt and
+13.8 uA at ff and 70 C, both at 0.45 V, from `op` runs of the load alone).
+
+## Controller: lock lost while holding with fine steps
+
+With common steps on the fine leg after lock and a restart after eight equal common decisions, the
+behavioural bench restarted acquisition every few microseconds. A lock declared up to one coarse
+step away from the target needs four fine steps, and the dead zone takes two decisions a step, so
+eight decisions were used up before the error was gone. The restart now needs sixteen equal common
+decisions, and a run of four equal decisions takes the coarse leg again, which also keeps up with
+junction leakage at 70 C (1 mV a cycle in the bench).
+
+## Controller: a limit ignored just after reset
+
+The limit synchronisers were reset with the rest of the controller, so the first decision after EN
+saw them empty and could order a forward step on a well already at its limit. They are now cleared
+by EN alone, and the reset is released on the third rising edge, when both synchroniser stages
+hold the real comparator outputs.
+
+## Monitor bias: a supply-independent reference that ruined matching
+
+To keep the lines from stalling at 1.4 V, the first monitor bias made VBN and VDD - VBP from a PTAT
+current (a weak-inversion NMOS pair at 8:1 over a high-resistance poly resistor) mirrored into
+resistors of the same type. The balance bench then gave a 3-sigma error of 21.2% over 30 samples at
+tt (schematic), against about 4% for the same lines on ideal bias sources. A bias made as current
+times resistance turns every relative current error (the PTAT pair's offset against its 75 mV, and
+each mirror) into an error of 0.5 to 1.0 V times that share, about 7% sigma of line delay. It also
+moved 32 mV (VBN) and 89 mV (VDD - VBP) from 1.4 to 1.8 V, its NMOS bodies on VPW cut the P-line's
+selectivity to 2.0, and the specification admits no resistor in the circuits. It was replaced by
+the plan's diode stacks of like devices, whose VBN and VBP have 0.19 and 0.15 mV sigma (16 seeds,
+tt). Their weakness at low supply is open and listed.
+
+## Monitor lines: starving device beside the rail
+
+With the starving device between the switch and the rail, the output shared its charge with the
+large device's tail node at each launch, and the line delay fell to 0.2 ns. The starving device now
+sits between the switch and the output node.
+
+## Monitor bias: kicks from the line edges
+
+The starving devices' gate overlap couples every line edge into VBN and VBP. With 2 pF of
+decoupling the kicks were 26 mV and 57 mV, which slowed a first launch by about 40% and moved the
+balance of a second launch by 15 points, and the diode stacks take microseconds to pull them back.
+About 7 pF of MIM on each halves the kicks. A launch 100 ns after a reset still runs faster than one
+from idle (38.6 against 30.5 ns on the N-line at tt), which the balance bench, with its single
+launch from idle, does not see.
+
+## Monitor bias: PMOS stack too short
+
+Equal diode-connected PMOS gave VDD - VBP of only 0.80 V at tt, because the lower diode's body on VNW
+raises its threshold, and the P-line ran 15 times slower than the N-line. The stack is now a long,
+narrow upper pair over wide, short lower devices, which lifts VDD - VBP to 0.97 V.
+
+## Kit model limits met
+
+A pfet_01v8 longer than 20 um has no model bin, and one of W = 0.42, L = 20 stopped the ss corner on
+a BSIM parameter check (negative Pclm). Long devices are therefore W = 0.5 or more and at most 20 um
+long, in series where more length is needed.
+
+## Benches: two traps of the ngspice control language
+
+In a `.control` section, `<` and `>` inside `let` and `if` are taken as file redirections, so
+comparisons are written `lt` and `gt`. Vectors made with `let` vanish at the next analysis, so a
+figure from the first run of a deck travels to the second as a `set` variable.
+
+## Controller: lock lost while the monitor bias settled
+
+In the first tt loop run LOCK rose 5 us after EN and fell again 4.5 us later. After lock the
+monitor lines are relaunched 100 ns after every reset, and the line edges kick VBN and VBP
+differently from the acquisition pattern, so the P-line gained about 10% on the N-line within a few
+microseconds. Fine balance steps of 3 mV moved the N-line by about 0.8% each and could not follow,
+and twelve equal balance decisions ended the lock. A run of four equal balance decisions now takes
+the coarse leg again, as for common steps. The rerun held LOCK from 16 us to the end at 30 us.
+
+## Arbiter: no decision at ss
+
+At 1.4 V and 0 C, with the inputs within 35 ps of each other, both arbiter outputs stayed low for
+over 10 ns. Vtn + |Vtp| (about 0.66 + 0.75 V) is close to VDD there, and a 0.42 um feedback PMOS
+left the latch almost no gain. The feedback PMOS is now 1/0.15.
+
+## Arbiter: offset
+
+A 1/1 input NMOS gave 11.8 ps rms of offset (40 mismatch copies, tt), most of it from that device.
+The input NMOS is now 2/1 with the feedback NMOS at L = 0.3, for 6.1 ps at tt. At ss it is 11.0 ps,
+still over the 10 ps budget.
+
+## Replica: too fast and too little body effect
+
+At minimum length D0 was 2.3 ns at tt and 0.4 V of bias gained only 7.3% at ff. Every replica
+device is now 0.25 um long, which gives D0 = 4.5 ns and at least 8.8% at every corner.
+
+## Input buffers: unequal loads
+
+The LAUNCH buffer ran 17 ps behind the CAPTURE buffer, because the replica input is lighter than an
+arbiter input. A dummy load on fixed rails at the replica input now matches them within 1 ps at tt.
+
+## Well drivers: first cut with poly resistors and drain-switched mirrors
+
+The first drivers used kit poly resistors for their references, which the specification does not
+admit, and switched their mirror outputs at the drain. In 100 ns pulse trains the switching charge
+kicked the mirror gate lines by 40 to 145 mV and the cascode bias drooped, so forward steps fell by
+about 40%. The drivers were redone on MOS and MIM alone, with 5 pF of MIM on each mirror gate line
+and short (L = 0.5) mirror units to keep the gate charge small. A step in the train now lies within
+3% of an isolated one at tt.
+
+## Well drivers: start-up fooled by the supply ramp
+
+The reference's start-up sensed a node that the pull-up gates coupled about 18 nA of ramp current
+into, so it read "running" and the reference only started once the ramp stopped. The pull-up gate
+now sits on the triode gate line, and the reference starts during the ramp at every corner.
+
+## Well drivers: kit devices that do not scale with width
+
+A PMOS of W = 0.5 or 1 at L = 4 carried the current of a W = 2 unit, and W = 8 only two units, so the
+mirror ratios were off by two to six. Ratios are now whole numbers of one unit size, and fractions
+use a longer L.
+
+## Well drivers: limit comparator too slow
+
+At 15 to 30 nA of bias the limit comparator took about 1 us, so LIM tripped at 0.52 V in a pulse
+train and a held pump reached 0.54 V. A two-unit tail and lighter nodes bring its delay to about
+130 ns, and the reference sits about 15 mV under 0.44 V to cover that delay.
