@@ -4,9 +4,10 @@ BUILD := build
 CTRL_LIB := $(BUILD)/ctrl/krebb_ctrl_cosim.so
 RTL := rtl/krebb_ctrl.sv rtl/krebb_ctrl_cosim.v
 
-PYTHON ?= python3
+VENV := $(BUILD)/venv
+PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all ctrl loop test signoff early plot lint clean
+.PHONY: all ctrl loop test signoff early plot lint venv clean
 
 all: ctrl
 
@@ -34,16 +35,25 @@ signoff: ctrl
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# Python 3.11 with the packages our measurement code imports
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
 # Early block figures over the corners (outside CI), recorded in doc/early_figures.md
-early: ctrl
+early: ctrl venv
 	$(PYTHON) tools/early_figures.py --output doc/early_figures.md
 
-# Loop plot from the last `make loop`; needs matplotlib (requirements-plot.txt)
-plot:
+# Loop plot from the last `make loop`
+plot: venv
+	$(VENV)/bin/pip install -q -r requirements-plot.txt
 	$(PYTHON) tools/plot_loop.py $(BUILD)/signoff/krebb.sim.loop/spec/loop/tt/loop_cycles.txt \
 	  --output doc/loop_tt.png
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -19,14 +19,14 @@ Xpbottom4 VSS VSS VBP VNW sky130_fd_pr__pfet_01v8 W=100 L=1 as=29 ad=29 ps=200.5
 * decoupling
 * The line edges kick VBN and VBP through the starving devices' gate overlap, and the stacks take
 * microseconds to pull them back. About 7 pF on each holds a launch kick near 10 mV at tt.
-XdecapN1 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XdecapN2 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XdecapN3 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XdecapN4 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XdecapP1 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XdecapP2 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XdecapP3 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XdecapP4 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XdecapN1 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit: four hold VBN against the line kicks
+XdecapN2 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapN3 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapN4 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapP1 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit: four hold VBP against the line kicks
+XdecapP2 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapP3 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapP4 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
 
 * wire loads
 Cw_nmid nmid VSS 1f

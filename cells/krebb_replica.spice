@@ -4,35 +4,35 @@
 .subckt krebb_replica_inv A Y VDD VSS VPW VNW
 * L = 0.25 um sets the path delay with small gates and gives more body effect than the
 * minimum length. The PMOS is twice as wide for the weaker kit PMOS.
-XP Y A VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XN Y A VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XP Y A VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ twice the NMOS width for the weaker PMOS
+XN Y A VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ L = 0.25: library-like delay, more body effect
 .ends
 
 * NAND2, A next to the output
 .subckt krebb_replica_nand2 A B Y VDD VSS VPW VNW
 * inverter sizes, stack not widened, as in a small library gate
-XPA Y A VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XPB Y B VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XNA Y A stack VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XNB stack B VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPA Y A VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ inverter size, as in a small library gate
+XPB Y B VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ inverter size
+XNA Y A stack VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ stack not widened, as in a small library gate
+XNB stack B VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ stack not widened
 Cw_stack stack VSS 0.5f
 .ends
 
 * NOR2, A next to the output
 .subckt krebb_replica_nor2 A B Y VDD VSS VPW VNW
 * inverter sizes, stack not widened, as in a small library gate
-XPA Y A stack VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XPB stack B VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XNA Y A VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XNB Y B VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPA Y A stack VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ stack not widened, as in a small library gate
+XPB stack B VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ stack not widened
+XNA Y A VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ inverter size
+XNB Y B VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ inverter size
 Cw_stack stack VSS 0.5f
 .ends
 
 * fan-out load, the input pair of an inverter with its channel tied to the rails
 .subckt krebb_replica_load A VDD VSS VPW VNW
 * inverter sizes
-XP VDD A VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XN VSS A VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XP VDD A VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ gate of an inverter-size load
+XN VSS A VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ gate of an inverter-size load
 .ends
 
 .subckt krebb_replica IN OUT VDD VSS VPW VNW
@@ -40,8 +40,8 @@ XN VSS A VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 as=0.1218 ad=0.1218 ps=1.
 * Dummy load at the input, so the LAUNCH buffer sees the load that an arbiter input puts on
 * the CAPTURE buffer and their delays cancel. The NMOS is narrower than the arbiter's, which
 * matched the two rising edges within a few ps at tt and ss with the first stage included.
-XDP VDD IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XDN VSS IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XDP VDD IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ copy of the arbiter input PMOS
+XDN VSS IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ tuned so both buffers see equal loads
 
 * path of INV, NAND2 and NOR2 with two fan-out loads on each stage
 * Side inputs sit at their non-controlling levels. Stages alternate falling and rising

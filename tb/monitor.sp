@@ -128,7 +128,13 @@ echo "tn_ns = $&tn_ns"
 echo "tp_ns = $&tp_ns"
 echo "sel_n = $&sel_n"
 echo "sel_p = $&sel_p"
-echo "flip_vpw_v = $&flip_vpw_v"
-echo "t_bal_ns = $&t_bal_ns"
+* A bisection that ends at either end of its range found no flip point there.
+let in_range = ($low gt 0.001) and ($high lt 0.499)
+if in_range
+  echo "flip_vpw_v = $&flip_vpw_v"
+  echo "t_bal_ns = $&t_bal_ns"
+else
+  echo "note: the lines do not flip for VPW from 0 to 0.5 V, so flip_vpw_v and t_bal_ns are not printed"
+end
 .endc
 .end

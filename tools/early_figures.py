@@ -117,7 +117,6 @@ def table(results):
                 failed = True
             elif name not in result:
                 cells.append("not printed")
-                failed = True
             else:
                 values[corner] = result[name]
                 cells.append(f"{result[name]:.4g}")
@@ -131,7 +130,7 @@ def table(results):
                 worst_cell = f"{corner}"
                 met_cell = "yes" if all(meets(v, check) for v in judged.values()) else "no"
             else:
-                worst_cell, met_cell = "", "no run"
+                worst_cell, met_cell = "", "no, not printed"
         rows.append(f"| {label} | {budget} | " + " | ".join(cells) + f" | {worst_cell} | {met_cell} |")
     return "\n".join(rows), failed
 

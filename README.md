@@ -35,9 +35,38 @@ rises and the loop holds with fine steps.
 ## Results
 
 Every figure below names the run that made it. All come from schematic netlists with estimated
-wire loads; nothing has been extracted yet, and the Python model does not exist yet.
+wire loads, run by `signoff sim` or `signoff run`; nothing has been extracted yet, and the Python
+model does not exist yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Loop locks at typical | 1 | 1 (LOCK held from 16 us to the end) | loop bench at tt, schematic |
+| Lock error | within 3% | -1.86% | loop bench at tt, schematic |
+| Monitor balance after lock | within 5% | 0.51% | loop bench at tt, schematic |
+| Settling of both wells | 20 us | 4.9 us | loop bench at tt, schematic |
+| Highest VPW | 0.5 V | 0.444 V | loop bench at tt, schematic |
+| Largest VDD - VNW | 0.5 V | 0.450 V | loop bench at tt, schematic |
+| Both limits reached with LAUNCH lost | 1 | 1 | loop bench at tt, schematic |
+| Analog power, locked | 40 uW (20 stretch) | 23.0 uW | loop bench at tt, schematic |
+| Replica speed-up, 0.4 V, ss | 10% or more | 21.1% | replica bench at ss, schematic |
+| Monitor balance, 3 sigma | within 8% | -7.38% to +7.18% | balance bench, 30 samples at tt, schematic |
+| Replica jitter (stretch) | 5 ps | 8.3 ps, an estimate from .noise | noise bench at tt, schematic |
+| Controller bench | 0 failures | 0 | ctrl_bench in Icarus |
+| Controller reset | 0 unknown outputs | 0 | ctrl_reset in Icarus |
+| Model against transistors | within 25 mV | not built | |
+| Controller flow | routed, no negative slack | not built | |
+
+![Loop at tt](doc/loop_tt.png)
+
+The plot comes from the same loop run at tt (`make loop`, then `make plot`). The replica error is
+REP minus CAP at the arbiter over the capture target; the grey band is the 3% limit.
+
+At the other corners the loop locks at fs (lock error -2.91%, monitor balance 0.14%, settling
+5.7 us) and does not lock at ss, ff and sf. At ss the monitor lines take microseconds, because their
+diode-stack bias follows the supply. At ff the balance point lies above the P-well's limit, which
+trips at 0.376 V there, and at sf it lies beyond the P-well's range. These are the next release's
+first work, and `signoff/pending` gives each with its figures. The well ranges stay inside 0.5 V
+at every corner (0.478 V at ss is the largest).
 
 The early block figures over the five corners are in `doc/early_figures.md`, the review of the
 plan in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.md`.
@@ -55,14 +84,14 @@ Run the loop at the typical corner (this builds the controller library first):
 
     make loop
 
-Run the tests of our own measurement code (after `pip install -r requirements.txt`):
+Run the tests of our own measurement code (this sets up a Python 3.11 venv in `build/venv`):
 
     make test
 
 CI (`.ci/run`) installs what it needs, builds the controller from source, runs `signoff run` on
 every configuration in `signoff/`, prints `signoff/pending` and runs `make test`. Longer records are
 make targets outside CI: `make early` rewrites `doc/early_figures.md`, and `make plot` draws
-`doc/loop_tt.png` from the last `make loop` (it needs `requirements-plot.txt`).
+`doc/loop_tt.png` from the last `make loop`.
 
 ## Layout of the repository
 
