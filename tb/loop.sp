@@ -92,16 +92,24 @@ let nmon = 0
 let accn = 0
 let accp = 0
 let tcur = tw0
-while nmon lt 50
+let tries = 0
+* A failed measure keeps no value here, so each starts from a value that ends or skips the step.
+while tries lt 100
+  let tries = tries + 1
+  let tgo = 1
   meas tran tgo when v(xdut.mon_go)=$&vh rise=1 td=$&tcur
   if tgo gt tw1
     break
   end
+  let tn_k = -1
+  let tp_k = -1
   meas tran tn_k trig v(xdut.mon_go) val=$&vh td=$&tcur rise=1 targ v(xdut.xcore.nout) val=$&vh td=$&tgo rise=1
   meas tran tp_k trig v(xdut.mon_go) val=$&vh td=$&tcur rise=1 targ v(xdut.xcore.pout) val=$&vh td=$&tgo rise=1
-  let accn = accn + tn_k
-  let accp = accp + tp_k
-  let nmon = nmon + 1
+  if (tn_k gt 0) and (tp_k gt 0)
+    let accn = accn + tn_k
+    let accp = accp + tp_k
+    let nmon = nmon + 1
+  end
   let tcur = tgo + 10n
 end
 let mon_runs = nmon
