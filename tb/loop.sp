@@ -12,10 +12,13 @@ VDD vdd 0 pwl(0 0 {tramp} {vdd})
 VDOM vdom 0 pwl(0 0 {tramp} {vdd})
 VSS vss 0 0
 
-* LAUNCH, 50 ohm and 200 ps edges; held low from the first forward common step after tarm
+* LAUNCH, 50 ohm and 200 ps edges; held low from the first forward common step after tarm.
+* A well already at its limit takes no pump in that step, so its LIM stands in for the pump, and
+* at least one pump must be on, which holds only in a low phase.
 VLRAW lraw 0 pulse(0 {vdd} {period} 200p 200p {0.5*period-200p} {period})
 BLSRC lsrc 0 v = (time < tarm) ? v(lraw) :
-+ v(lraw) * (1 - u(v(xdut.pw_up) - 0.5*{vdd}) * u(v(xdut.nw_dn) - 0.5*{vdd}))
++ v(lraw) * (1 - u(v(xdut.pw_up) + v(xdut.lim_p) - 0.5*{vdd}) * u(v(xdut.nw_dn) + v(xdut.lim_n) - 0.5*{vdd})
++ * u(v(xdut.pw_up) + v(xdut.nw_dn) - 0.5*{vdd}))
 RL lsrc launch 50
 
 * CAPTURE at tcap after LAUNCH, moved to tcap2 at tmove (a low phase of both)

@@ -61,8 +61,9 @@ model does not exist yet.
 The plot comes from the same loop run at tt (`make loop`, then `make plot`). The replica error is
 REP minus CAP at the arbiter over the capture target; the grey band is the 3% limit.
 
-At the other corners the loop locks at fs (lock error -2.91%, monitor balance 0.14%, settling
-5.7 us) and does not lock at ss, ff and sf. At ss the monitor lines take microseconds, because their
+At the other corners (the same bench in `signoff run`) the loop locks at fs, where its lock error
+of -3.04% just misses the 3% limit (monitor balance 1.81%, settling 5.0 us), and does not lock at
+ss, ff and sf. At ss the monitor lines take microseconds, because their
 diode-stack bias follows the supply. At ff the balance point lies above the P-well's limit, which
 trips at 0.376 V there, and at sf it lies beyond the P-well's range. These are the next release's
 first work, and `signoff/pending` gives each with its figures. The well ranges stay inside 0.5 V
