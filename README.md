@@ -34,20 +34,20 @@ rises and the loop holds with fine steps.
 
 ## Results
 
-Every figure below names the run that made it. All come from schematic netlists with estimated
-wire loads, run by `signoff sim` or `signoff run`; nothing has been extracted yet, and the Python
-model does not exist yet.
+Every figure below names the bench that made it, in the `signoff run` of this release's CI. All
+come from schematic netlists with estimated wire loads; nothing has been extracted yet, and the
+Python model does not exist yet.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Loop locks at typical | 1 | 1 (LOCK held from 16 us to the end) | loop bench at tt, schematic |
-| Lock error | within 3% | -1.86% | loop bench at tt, schematic |
-| Monitor balance after lock | within 5% | 0.51% | loop bench at tt, schematic |
-| Settling of both wells | 20 us | 4.9 us | loop bench at tt, schematic |
+| Lock error | within 3% | -1.89% | loop bench at tt, schematic |
+| Monitor balance after lock | within 5% | 0.29% | loop bench at tt, schematic |
+| Settling of both wells | 20 us | 6.6 us | loop bench at tt, schematic |
 | Highest VPW | 0.5 V | 0.444 V | loop bench at tt, schematic |
 | Largest VDD - VNW | 0.5 V | 0.450 V | loop bench at tt, schematic |
 | Both limits reached with LAUNCH lost | 1 | 1 | loop bench at tt, schematic |
-| Analog power, locked | 40 uW (20 stretch) | 23.0 uW | loop bench at tt, schematic |
+| Analog power, locked | 40 uW (20 stretch) | 23.1 uW | loop bench at tt, schematic |
 | Replica speed-up, 0.4 V, ss | 10% or more | 21.1% | replica bench at ss, schematic |
 | Monitor balance, 3 sigma | within 8% | -7.38% to +7.18% | balance bench, 30 samples at tt, schematic |
 | Replica jitter (stretch) | 5 ps | 8.3 ps, an estimate from .noise | noise bench at tt, schematic |
@@ -58,12 +58,12 @@ model does not exist yet.
 
 ![Loop at tt](doc/loop_tt.png)
 
-The plot comes from the same loop run at tt (`make loop`, then `make plot`). The replica error is
-REP minus CAP at the arbiter over the capture target; the grey band is the 3% limit.
+The plot comes from the same loop run at tt; `make loop` and then `make plot` redraw it. The
+replica error is REP minus CAP at the arbiter over the capture target, and the grey band is the 3%
+limit. At 33 us CAPTURE moves out of reach and the wells run to their limits.
 
-At the other corners (the same bench in `signoff run`) the loop locks at fs, where its lock error
-of -3.04% just misses the 3% limit (monitor balance 1.81%, settling 5.0 us), and does not lock at
-ss, ff and sf. At ss the monitor lines take microseconds, because their
+At the other corners the loop locks at fs (lock error -2.96%, monitor balance 1.51%, settling
+5.0 us) and does not lock at ss, ff and sf. At ss the monitor lines take microseconds, because their
 diode-stack bias follows the supply. At ff the balance point lies above the P-well's limit, which
 trips at 0.376 V there, and at sf it lies beyond the P-well's range. These are the next release's
 first work, and `signoff/pending` gives each with its figures. The well ranges stay inside 0.5 V
