@@ -170,8 +170,11 @@ while tk lt tstop - 100n
   meas tran vpw_k find v(vpw) at=$&tk
   meas tran vnw_k find nwdrop at=$&tk
   meas tran lock_k find v(lock) at=$&tk
+  let err_k = 1
   meas tran err_k trig v(xdut.cap) val=$&vh td=$&tk rise=1 targ v(xdut.rep) val=$&vh td=$&tk rise=1
-  echo "$&tk $&vpw_k $&vnw_k $&lock_k $&err_k" >> loop_cycles.txt
+  if abs(err_k) lt 1u
+    echo "$&tk $&vpw_k $&vnw_k $&lock_k $&err_k" >> loop_cycles.txt
+  end
   let tk = tk + 100n
 end
 

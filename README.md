@@ -64,8 +64,8 @@ limit. At 33 us CAPTURE moves out of reach and the wells run to their limits.
 
 At the other corners the loop locks at fs (lock error -2.96%, monitor balance 1.51%, settling
 5.0 us) and does not lock at ss, ff and sf. At ss the monitor lines take microseconds, because their
-diode-stack bias follows the supply. At ff the balance point lies above the P-well's limit, which
-trips at 0.376 V there, and at sf it lies beyond the P-well's range. These are the next release's
+diode-stack bias follows the supply. At ff VPW sits against its limit, which
+trips at 0.376 V there, without a balance, and at sf it lies beyond the P-well's range. These are the next release's
 first work, and `signoff/pending` gives each with its figures. The well ranges stay inside 0.5 V
 at every corner (0.478 V at ss is the largest).
 
