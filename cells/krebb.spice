@@ -9,12 +9,15 @@ XBUFC CAPTURE CAP VDD VSS krebb_inbuf
 XREP CLK REP VDD VSS VPW VNW krebb_replica
 XARB REP CAP REP_EARLY REP_LATE VDD VSS VSS VDD krebb_arbiter
 
+* reference
+XREF VDD VSS IMON IDRVP IDRVN krebb_ref
+
 * monitors
-XCORE MON_GO MON_NSLOW MON_DONE VDD VSS VPW VNW krebb_core
+XCORE MON_GO MON_NSLOW MON_DONE IMON VDD VSS VPW VNW krebb_core
 
 * well drivers
-XWDRVP PW_UP PW_DN FINE EN VPW LIM_P VDD VSS krebb_wdrv_p
-XWDRVN NW_UP NW_DN FINE EN VNW LIM_N VDD VSS krebb_wdrv_n
+XWDRVP PW_UP PW_DN FINE EN VPW LIM_P IDRVP VDD VSS krebb_wdrv_p
+XWDRVN NW_UP NW_DN FINE EN VNW LIM_N IDRVN VDD VSS krebb_wdrv_n
 
 * controller pins; krebb_ctrl_cosim is defined by the deck, which knows where the library was built
 ACTRLIN [LIM_N LIM_P MON_DONE MON_NSLOW REP_LATE EN CLK]
@@ -44,4 +47,7 @@ CW_LIM_P LIM_P VSS 8f
 CW_LIM_N LIM_N VSS 8f
 CW_EN EN VSS 15f
 CW_LOCK LOCK VSS 5f
+CW_IMON IMON VSS 10f
+CW_IDRVP IDRVP VSS 20f
+CW_IDRVN IDRVN VSS 20f
 .ends

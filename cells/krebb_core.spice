@@ -1,5 +1,5 @@
 * krebb_core: monitor lines, their bias and arbiter in one deep n-well
-.subckt krebb_core MON_GO MON_NSLOW MON_DONE VDD VSS VPW VNW
+.subckt krebb_core MON_GO MON_NSLOW MON_DONE IBIAS VDD VSS VPW VNW
 
 * shared input buffer
 Xbuffer1n go_b MON_GO VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
@@ -8,9 +8,9 @@ Xbuffer2n go go_b VSS VPW sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=
 Xbuffer2p go go_b VDD VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ drives both line inputs
 
 * lines and bias
-Xbias vbn vbp VDD VSS VPW VNW krebb_monbias
-Xnline go nout vbn vbp VDD VSS VPW VNW krebb_nline
-Xpline go pout vbn vbp VDD VSS VPW VNW krebb_pline
+Xbias IBIAS vbn vbp1 vbp2 VDD VSS krebb_monbias
+Xnline go nout vbn VDD VSS VPW VNW krebb_nline
+Xpline go pout vbp1 vbp2 VDD VSS VPW VNW krebb_pline
 
 * arbiter, N-line on A
 Xarbiter nout pout nfirst MON_NSLOW VDD VSS VPW VNW krebb_arbiter
@@ -32,5 +32,6 @@ Cw_nfirst nfirst VSS 0.9f
 Cw_done_b done_b VSS 0.7f
 Cw_done_stack done_stack VSS 0.5f
 Cw_vbn vbn VSS 10f
-Cw_vbp vbp VSS 20f
+Cw_vbp1 vbp1 VSS 10f
+Cw_vbp2 vbp2 VSS 10f
 .ends krebb_core

@@ -1,34 +1,37 @@
-* krebb_monbias: diode-stack bias for the monitor lines
-.subckt krebb_monbias VBN VBP VDD VSS VPW VNW
+* krebb_monbias: zero-body-bias reference diodes for the monitor lines
+.subckt krebb_monbias IBIAS VBN VBP1 VBP2 VDD VSS
 
-* VBN stack, tapped at the lowest diode
-Xntop VDD VDD nmid VPW sky130_fd_pr__nfet_01v8 W=14 L=10 as=4.06 ad=4.06 ps=28.58 pd=28.58  $ 420 um^2 in all for VBN matching
-Xnmid nmid nmid VBN VPW sky130_fd_pr__nfet_01v8 W=14 L=10 as=4.06 ad=4.06 ps=28.58 pd=28.58  $ same as the top diode
-Xnbottom VBN VBN VSS VPW sky130_fd_pr__nfet_01v8 W=14 L=10 as=4.06 ad=4.06 ps=28.58 pd=28.58  $ W/L sets about 0.45 uA at tt
+* input mirror
+Xin IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ strong inversion, so mirror mismatch moves the diodes little
+Xsink_p1 VBP1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ one unit under the VBP1 diodes
+Xsink_p2 VBP2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ one unit under the VBP2 diode
+Xsink_n pmirror IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ one unit into the PMOS mirror
+Xpdiode pmirror pmirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ strong inversion
+Xsource_n VBN pmirror VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ one unit into the VBN diode
 
-* VBP stack
-* The upper diode is long and narrow and the lower one wide and short, so VDD - VBP sits near 0.97 V
-* at 1.8 V instead of half the supply. Equal diodes leave the P-line far slower than the N-line.
-Xptop1 ptop VBP VDD VNW sky130_fd_pr__pfet_01v8 W=10 L=20 as=2.9 ad=2.9 ps=20.58 pd=20.58  $ series pair: low W/L, 400 um^2
-Xptop2 VBP VBP ptop VNW sky130_fd_pr__pfet_01v8 W=10 L=20 as=2.9 ad=2.9 ps=20.58 pd=20.58  $ series pair: low W/L, 400 um^2
-Xpbottom1 VSS VSS VBP VNW sky130_fd_pr__pfet_01v8 W=100 L=1 as=29 ad=29 ps=200.58 pd=200.58  $ high W/L: small drop
-Xpbottom2 VSS VSS VBP VNW sky130_fd_pr__pfet_01v8 W=100 L=1 as=29 ad=29 ps=200.58 pd=200.58  $ high W/L: small drop
-Xpbottom3 VSS VSS VBP VNW sky130_fd_pr__pfet_01v8 W=100 L=1 as=29 ad=29 ps=200.58 pd=200.58  $ high W/L: small drop
-Xpbottom4 VSS VSS VBP VNW sky130_fd_pr__pfet_01v8 W=100 L=1 as=29 ad=29 ps=200.58 pd=200.58  $ high W/L: small drop
+* reference diodes, each body on its own source
+Xdiode_n VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=20 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ 400 um^2, in the substrate
+Xdiode_p1a VDD VDD p1mid p1mid sky130_fd_pr__nfet_01v8 W=20 L=20 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ 400 um^2, isolated P-well on its source
+Xdiode_p1b p1mid p1mid VBP1 VBP1 sky130_fd_pr__nfet_01v8 W=20 L=20 as=5.8 ad=5.8 ps=40.58 pd=40.58  $ 400 um^2, isolated P-well on its source
+Xdiode_p2 VBP2 VBP2 VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=20 as=11.6 ad=11.6 ps=80.58 pd=80.58  $ 800 um^2, N-well on VDD
 
 * decoupling
-* The line edges kick VBN and VBP through the starving devices' gate overlap, and the stacks take
-* microseconds to pull them back. About 7 pF on each holds a launch kick near 10 mV at tt.
-XdecapN1 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit: four hold VBN against the line kicks
-XdecapN2 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
-XdecapN3 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
-XdecapN4 VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
-XdecapP1 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit: four hold VBP against the line kicks
-XdecapP2 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
-XdecapP3 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
-XdecapP4 VBP VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+* Each capacitor returns to the rail that its diode pulls away from, so the diodes charge it
+* at full current when the supply comes up.
+XdecapN1 VBN VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit: four hold VBN against the line kicks
+XdecapN2 VBN VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapN3 VBN VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapN4 VBN VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapP1a VBP1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit: four hold VBP1 against the line kicks
+XdecapP1b VBP1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapP1c VBP1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapP1d VBP1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapP2a VBP2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit: four hold VBP2 against the line kicks
+XdecapP2b VBP2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapP2c VBP2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
+XdecapP2d VBP2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
 
 * wire loads
-Cw_nmid nmid VSS 1f
-Cw_ptop ptop VSS 1f
+Cw_p1mid p1mid VSS 1f
+Cw_pmirror pmirror VSS 1f
 .ends krebb_monbias

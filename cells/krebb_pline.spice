@@ -1,27 +1,31 @@
 * krebb_pline: PMOS-starved monitor line
-.subckt krebb_pline IN OUT VBN VBP VDD VSS VPW VNW
+.subckt krebb_pline IN OUT VBP1 VBP2 VDD VSS VPW VNW
 
 * input stage
 Xinputn fall0 IN VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
 Xinputp fall0 IN VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ minimum
 
 * starved stage 1
-Xstarve1 rise1 VBP head1 VNW sky130_fd_pr__pfet_01v8 W=100 L=2 as=29 ad=29 ps=200.58 pd=200.58  $ widest in the bins at 400 um^2 in all
+* Two starving devices share the stage current. The one on VBP1 sees the P/N process difference
+* through its NMOS-diode reference, the one on VBP2 sees only the shift that VNW makes.
+Xstarve1a rise1 VBP1 head1 VNW sky130_fd_pr__pfet_01v8 W=50 L=2 as=14.5 ad=14.5 ps=100.58 pd=100.58  $ process device, 100 um^2
+Xstarve1b rise1 VBP2 head1 VNW sky130_fd_pr__pfet_01v8 W=50 L=2 as=14.5 ad=14.5 ps=100.58 pd=100.58  $ body-only device, 100 um^2
 Xpullup1 head1 fall0 VDD VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ charges the head fast
 Xreset1 rise1 fall0 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum: reset edge only
 
 * restoring stage 1
-Xrestorep1 fall1 rise1 VDD VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ strong P: high trip point
-Xrestoren1 fall1 rise1 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak N: high trip point
+Xrestorep1 fall1 rise1 VDD VNW sky130_fd_pr__pfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ strong P for a high trip point, 2 um^2 for trip-point matching
+Xrestoren1 fall1 rise1 VSS VPW sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ weak N, same strength ratio as the strong P
 
 * starved stage 2
-Xstarve2 rise2 VBP head2 VNW sky130_fd_pr__pfet_01v8 W=100 L=2 as=29 ad=29 ps=200.58 pd=200.58  $ widest in the bins at 400 um^2 in all
+Xstarve2a rise2 VBP1 head2 VNW sky130_fd_pr__pfet_01v8 W=50 L=2 as=14.5 ad=14.5 ps=100.58 pd=100.58  $ process device, 100 um^2
+Xstarve2b rise2 VBP2 head2 VNW sky130_fd_pr__pfet_01v8 W=50 L=2 as=14.5 ad=14.5 ps=100.58 pd=100.58  $ body-only device, 100 um^2
 Xpullup2 head2 fall1 VDD VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ charges the head fast
 Xreset2 rise2 fall1 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum: reset edge only
 
 * restoring stage 2
-Xrestorep2 fall2 rise2 VDD VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ strong P: high trip point
-Xrestoren2 fall2 rise2 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak N: high trip point
+Xrestorep2 fall2 rise2 VDD VNW sky130_fd_pr__pfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ strong P for a high trip point, 2 um^2 for trip-point matching
+Xrestoren2 fall2 rise2 VSS VPW sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ weak N, same strength ratio as the strong P
 
 * output stage
 Xoutputn OUT fall2 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum

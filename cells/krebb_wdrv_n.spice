@@ -1,41 +1,25 @@
 * krebb_wdrv_n: N-well pump, EN clamp and limit comparator
-.subckt krebb_wdrv_n UP DN FINE EN WELL LIM VDD VSS
+.subckt krebb_wdrv_n UP DN FINE EN WELL LIM IBIAS VDD VSS
 
-* current reference
-Xcore_diode bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ weak inversion
-Xcore_ratio bias_p bias_n core_source VSS sky130_fd_pr__nfet_01v8 W=16 L=2 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ four diodes wide, UT ln 4 across the triode stack
-Xcore_degen_a core_source bias_r core_degen VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ triode, long and narrow for a 65 nA unit
-Xcore_degen_b core_degen bias_r VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ second half of the triode length
-Xcore_mirror bias_n bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ long L against supply pull
-Xcore_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ matched to the mirror
-Xcore_feed bias_r bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ one unit into the gate stack
-Xcore_gate_a bias_r bias_r core_gate_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ strong inversion, sets the triode gate drive
-Xcore_gate_b core_gate_1 bias_r core_gate_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
-Xcore_gate_c core_gate_2 bias_r core_gate_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
-Xcore_gate_d core_gate_3 bias_r core_gate_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
-Xcore_gate_e core_gate_4 bias_r VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
-
-* start-up
-Xstartup_feed core_on bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ about a quarter unit, shows the core conducting
-Xstartup_diode core_on core_on VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ quarter unit, same density as the core diode
-Xstartup_pull startup bias_r VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak pull-up, near threshold once the core runs
-Xstartup_sense startup core_on VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ outruns the pull-up once the core runs
-Xstartup_kick bias_p startup VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ slews the PMOS gates while the core is off
+* bias from krebb_ref, one unit into the input diode
+Xbias_diode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ same unit as the reference's core diode
+Xbias_feed bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit into the PMOS gate line
+Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ PMOS unit of the reference
 
 * limit reference
 * The reference sits about 15 mV under the 0.44 V target because the comparator needs
 * about 130 ns to trip while a coarse pulse lifts the well by 0.23 V/us.
-Xref_feed ref bias_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit
+Xref_feed ref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit
 Xref_vgs VDD VDD ref ref sky130_fd_pr__nfet_01v8 W=18 L=2 as=5.22 ad=5.22 ps=36.58 pd=36.58  $ weak inversion, about 0.425 V below VDD at 27 C, isolated p-well on its source
 
 * limit comparator
-Xcomp_sink comp_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two units, sets the speed at the trip
+Xcomp_sink comp_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two units, sets the speed at the trip
 Xcomp_in_well comp_mirror WELL comp_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ short L, matched pair
 Xcomp_in_ref comp_out ref comp_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ matched to the well input
 Xcomp_load_diode comp_mirror comp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ small mirror load, light output node
 Xcomp_load comp_out comp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror load
 Xcomp_gain comp_gain_out comp_out VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2  $ twice the load, balances the second stage at the trip
-Xcomp_gain_load comp_gain_out bias_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two units, idle at zero current below the limit
+Xcomp_gain_load comp_gain_out IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two units, idle at zero current below the limit
 
 * limit and enable logic
 Xlim_inv_n limit_b comp_gain_out VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
@@ -103,7 +87,7 @@ Xfwd_fine_casc fwd_fine_switch fwd_cascode_bias fwd_fine_drain VSS sky130_fd_pr_
 Xfwd_fine_sw WELL fwd_fine_off fwd_fine_switch VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ under 50 mV drop
 
 * reverse source
-Xrev_feed rev_bias bias_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two units
+Xrev_feed rev_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two units
 Xrev_diode rev_bias rev_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror unit
 Xrev_bias_cap rev_bias VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50  $ 5 pF, returned to VSS so the line starts on the conducting side
 Xrev_coarse rev_coarse_drain rev_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=140  $ mirror units, no cascode for headroom near the rail
@@ -115,20 +99,12 @@ Xrev_fine_sw WELL rev_fine_off rev_fine_drain VDD sky130_fd_pr__pfet_01v8 W=2 L=
 Xclamp WELL enable VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ holds the well against domain leakage
 
 * wire loads
-Cw_bias_n bias_n VSS 1.9f
+Cw_bias IBIAS VSS 1.9f
 Cw_bias_p bias_p VSS 2.1f
-Cw_bias_r bias_r VSS 2.3f
 Cw_comp_gain_out comp_gain_out VSS 1.1f
 Cw_comp_mirror comp_mirror VSS 1.1f
 Cw_comp_out comp_out VSS 0.9f
 Cw_comp_tail comp_tail VSS 0.9f
-Cw_core_degen core_degen VSS 0.7f
-Cw_core_gate_1 core_gate_1 VSS 0.7f
-Cw_core_gate_2 core_gate_2 VSS 0.7f
-Cw_core_gate_3 core_gate_3 VSS 0.7f
-Cw_core_gate_4 core_gate_4 VSS 0.7f
-Cw_core_on core_on VSS 1.1f
-Cw_core_source core_source VSS 0.7f
 Cw_en_b en_b VSS 1.5f
 Cw_enable enable VSS 1.7f
 Cw_fine_b fine_b VSS 1.5f
@@ -162,5 +138,4 @@ Cw_rev_fine_off rev_fine_off VSS 1.1f
 Cw_rev_nand_1 rev_nand_1 VSS 0.7f
 Cw_revc_nand_1 revc_nand_1 VSS 0.7f
 Cw_revf_nand_1 revf_nand_1 VSS 0.7f
-Cw_startup startup VSS 0.9f
 .ends

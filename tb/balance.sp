@@ -14,7 +14,8 @@ Cnw vnw vdd 100p
 Vgo go_src 0 pulse(0 {vdd} 200n 200p 200p 3u 6u)
 Rgo go_src mon_go 1k
 
-Xcore mon_go mon_nslow mon_done vdd 0 vpw vnw krebb_core
+Xref vdd 0 imon idrvp idrvn krebb_ref
+Xcore mon_go mon_nslow mon_done imon vdd 0 vpw vnw krebb_core
 
 .control
 save v(vdd) v(xcore.go) v(xcore.nout) v(xcore.pout)

@@ -18,7 +18,8 @@ Rnw nw_src vnw 1k
 Cnw vnw vdd_low 100p
 Vgo go_src 0 pulse(0 1.4 200n 200p 200p 60u 100u)
 Rgo go_src mon_go 1k
-Xcore mon_go mon_nslow mon_done vdd_low 0 vpw vnw krebb_core
+Xref vdd_low 0 imon idrvp idrvn krebb_ref
+Xcore mon_go mon_nslow mon_done imon vdd_low 0 vpw vnw krebb_core
 
 .control
 * The bias has no latch or start-up path, so a DC sweep gives its operating points directly.

@@ -26,9 +26,10 @@ Rnw_dn forward_source nw_dn 1k
 Rnw_up reverse_source nw_up 1k
 Rfine fine_source fine 1k
 
-* drivers and the domain load
-Xdrive_p pw_up pw_dn fine en vpw lim_p vdd_driver 0 krebb_wdrv_p
-Xdrive_n nw_up nw_dn fine en vnw lim_n vdd_driver 0 krebb_wdrv_n
+* reference, drivers and the domain load
+Xref vdd_driver 0 imon idrvp idrvn krebb_ref
+Xdrive_p pw_up pw_dn fine en vpw lim_p idrvp vdd_driver 0 krebb_wdrv_p
+Xdrive_n nw_up nw_dn fine en vnw lim_n idrvn vdd_driver 0 krebb_wdrv_n
 Xdomain vpw vnw vdd 0 krebb_domain
 Clim_p lim_p 0 5f
 Clim_n lim_n 0 5f
