@@ -26,10 +26,4 @@ XPOA AFIRST latch_a latch_b VNB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.12 ad
 XNOA AFIRST latch_a VSS VPB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ minimum: one small gate load
 XPOB BFIRST latch_b latch_a VNB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ minimum: one small gate load
 XNOB BFIRST latch_b VSS VPB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ minimum: one small gate load
-
-* wire loads
-Cw_latch_a latch_a VSS 1.5f
-Cw_latch_b latch_b VSS 1.5f
-Cw_stack_a stack_a VSS 0.7f
-Cw_stack_b stack_b VSS 0.7f
 .ends

@@ -22,16 +22,4 @@ Xdonenorpa done_stack nfirst VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.
 Xdonenorpb done_b MON_NSLOW done_stack VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ series pair
 Xdoneinvn MON_DONE done_b VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
 Xdoneinvp MON_DONE done_b VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ minimum
-
-* wire loads
-Cw_go_b go_b VSS 0.9f
-Cw_go go VSS 6f
-Cw_nout nout VSS 3f
-Cw_pout pout VSS 3f
-Cw_nfirst nfirst VSS 0.9f
-Cw_done_b done_b VSS 0.7f
-Cw_done_stack done_stack VSS 0.5f
-Cw_vbn vbn VSS 10f
-Cw_vbp1 vbp1 VSS 10f
-Cw_vbp2 vbp2 VSS 10f
 .ends krebb_core

@@ -30,8 +30,4 @@ XdecapP2a VBP2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit: four hol
 XdecapP2b VBP2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
 XdecapP2c VBP2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
 XdecapP2d VBP2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF unit
-
-* wire loads
-Cw_p1mid p1mid VSS 1f
-Cw_pmirror pmirror VSS 1f
 .ends krebb_monbias

@@ -18,11 +18,4 @@ Xreset2 fall2 rise1 VDD VNW sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0
 * restoring stage 2
 Xrestoren2 OUT fall2 VSS VPW sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ strong N for a low trip point, 2 um^2 for trip-point matching
 Xrestorep2 OUT fall2 VDD VNW sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94  $ weak P, same strength ratio as the strong N
-
-* wire loads
-Cw_tail1 tail1 VSS 1f
-Cw_fall1 fall1 VSS 1f
-Cw_tail2 tail2 VSS 1f
-Cw_fall2 fall2 VSS 1f
-Cw_rise1 rise1 VSS 0.9f
 .ends krebb_nline

@@ -30,13 +30,4 @@ Xrestoren2 fall2 rise2 VSS VPW sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 as=0.2436 ad
 * output stage
 Xoutputn OUT fall2 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
 Xoutputp OUT fall2 VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ minimum
-
-* wire loads
-Cw_fall0 fall0 VSS 0.9f
-Cw_head1 head1 VSS 1f
-Cw_rise1 rise1 VSS 1f
-Cw_fall1 fall1 VSS 0.9f
-Cw_head2 head2 VSS 1f
-Cw_rise2 rise2 VSS 1f
-Cw_fall2 fall2 VSS 0.9f
 .ends krebb_pline
