@@ -115,9 +115,14 @@ XL22b stage22 VDD VSS VPW VNW krebb_replica_load
 X23 stage22 VDD stage23 VDD VSS VPW VNW krebb_replica_nand2
 XL23a stage23 VDD VSS VPW VNW krebb_replica_load
 XL23b stage23 VDD VSS VPW VNW krebb_replica_load
-X24 stage23 VSS OUT VDD VSS VPW VNW krebb_replica_nor2
-XL24a OUT VDD VSS VPW VNW krebb_replica_load
-XL24b OUT VDD VSS VPW VNW krebb_replica_load
+X24 stage23 VSS stage24 VDD VSS VPW VNW krebb_replica_nor2
+XL24a stage24 VDD VSS VPW VNW krebb_replica_load
+XL24b stage24 VDD VSS VPW VNW krebb_replica_load
+
+* output stage
+* A copy of the CAPTURE buffer on fixed rails, so the arbiter sees REP and CAP through identical
+* gates with the same polarity and like edges.
+XOUT stage24 OUT VDD VSS krebb_inbuf
 
 * wire loads
 Cw_stage1 stage1 VSS 1.1f
@@ -143,4 +148,5 @@ Cw_stage20 stage20 VSS 1.1f
 Cw_stage21 stage21 VSS 1.1f
 Cw_stage22 stage22 VSS 1.1f
 Cw_stage23 stage23 VSS 1.1f
+Cw_stage24 stage24 VSS 1.1f
 .ends
