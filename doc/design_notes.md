@@ -5,12 +5,25 @@ Each note is a failure met while designing krebb, with its cause and the fix tha
 ## Domain load: false well current from the kit's well diodes
 
 The first domain load drew 78 uA from VPW at 0.45 V at tt, against 0.7 uA for its parts taken one
-at a time. The kit's pw2dn and ps2dn parasitic diodes have a near-zero series resistance, and tied
-straight to a well node beside the domain MOS they left the matrix ill-conditioned, so the solver
-returned a current that changed sign with the solver (KLU gave -16 uA, the default +22 uA for one
-diode and one MOS). A 20 ohm well resistance in series did not cure it. Each diode is now fed
-through a 0 V source, which returns the currents of the parts taken alone (0.68 uA at tt and
-13.8 uA at ff and 70 C, both at 0.45 V, from `op` runs of the load alone).
+at a time. The combined models' pw2dn and ps2dn subcircuits carry a near-zero series resistance,
+and tied straight to a well node beside the domain MOS they left the matrix ill-conditioned, so the
+solver returned a current that changed sign with the solver (KLU gave -16 uA, the default +22 uA
+for one diode and one MOS). A 20 ohm well resistance in series did not cure it, and release 0.1
+left the junctions out. They are now D elements on the kit's own parasitic diode models, whose
+capacitance we scale as the corner scales the combined models' junctions. The well_load bench
+(operating point of the load alone, wells 0.45 V forward, schematic) gives -0.9 pA (pw2dn) and
+-1.6 pA (ps2dn) at tt and -5.2 pA and -70 pA at ff, beside 0.68 uA and 13.8 uA of forward current
+in the domain MOS junctions.
+
+## Replica: REP led CAP in lock
+
+In release 0.1 REP led CAP by 70 to 90 ps at the arbiter in lock (-1.89% at tt, -2.96% at fs).
+REP came straight from the last NOR2 of the path, whose output rose in 450 ps (10 to 90%, tt),
+while CAP came from the buffer's output inverter and rose in 87 ps. The arbiter decides at its own
+input threshold, not at the 50% points that the lock error is measured at, and a slow and a sharp
+edge reach such a threshold at different times relative to their 50% points. The replica now ends in a copy of the
+input buffer on fixed rails (REP rises in 68 ps), and the loop at tt locks with +0.04% of error
+(loop bench, schematic).
 
 ## Controller: lock lost while holding with fine steps
 
