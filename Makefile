@@ -7,7 +7,7 @@ RTL := rtl/krebb_ctrl.sv rtl/krebb_ctrl_cosim.v
 VENV := $(BUILD)/venv
 PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all ctrl loop test signoff early plot lint venv clean
+.PHONY: all ctrl loop test signoff early plot lint venv clean layout layout-picture
 
 all: ctrl
 
@@ -23,6 +23,23 @@ $(CTRL_LIB): $(RTL)
 
 lint:
 	verilator --lint-only -Wall -sv --top-module krebb_ctrl_cosim $(RTL)
+
+# krebb_core drawn by Magic on the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout/krebb_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/krebb_core.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/krebb_core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
+	  || { tail -n 40 $(BUILD)/layout/magic.log; exit 1; }
+	test -f $@ || { tail -n 40 $(BUILD)/layout/magic.log; exit 1; }
+
+# Floorplan picture for the documents
+layout-picture: $(LAYOUT)
+	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/krebb_core_layout.png
 
 # The loop at typical
 loop: ctrl
