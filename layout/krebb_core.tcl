@@ -183,8 +183,13 @@ proc make_device {model w l row height} {
   } else {
     set sides [list topc 1 botc 0 viagt 0 viagb 100]
   }
+  # Wide devices keep first metal only near the channel end of each contact column, which
+  # takes about a third off the starved nodes of the lines; the local interconnect carries the rest.
+  set coverage 100
+  if {$w >= 5} { set coverage [string map {p +20 n -20} $row] }
   set cell [magic::gencell_makecell $generator w $w l $l nf 1 m 1 guard 1 \
-      {*}$sides viagl 0 viagr 0 set_x_to_guard $side set_y_to_guard $ring_y]
+      {*}$sides viagl 0 viagr 0 viasrc $coverage viadrn $coverage \
+      set_x_to_guard $side set_y_to_guard $ring_y]
   load $cell
   box values -1000000 -1000000 1000000 1000000
   select area [expr {$model eq "n" ? "nfet" : "pfet"}]
