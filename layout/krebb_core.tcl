@@ -106,10 +106,10 @@ set wide_nets {VDD VSS}
 set ports {MON_GO MON_NSLOW MON_DONE IBIAS VDD VSS VPW VNW}
 
 # Floorplan, in um
-set pitch 0.8
-set track_width 0.4
+set pitch 0.7
+set track_width 0.34
 set power_width 1.2
-set channel_margin 3.0
+set channel_margin 1.5
 set hole_margin 7.0
 set segment_gap 3.0
 set iso_margin 2.0
@@ -413,12 +413,17 @@ foreach name {iso_a iso_b} {
   drop m1 $tie $tie_y [lindex [dict get $track_of VDD] 0] VDD 0.3
 }
 
-# Outer ring tie, through the left P rail
+# Ring ties: the outer ring through the left P rail, the hole ring through the P rails beside it
+proc ring_tie {ring_x rail_x y} {
+  rect m1 [expr {min($ring_x, $rail_x) - 0.145}] [expr {$y - 0.115}] [expr {max($ring_x, $rail_x) + 0.145}] [expr {$y + 0.115}] VNW
+  rect m1 [expr {$ring_x - 0.145}] [expr {$y - 0.145}] [expr {$ring_x + 0.145}] [expr {$y + 0.145}] VNW
+  rect mcon [expr {$ring_x - 0.085}] [expr {$y - 0.085}] [expr {$ring_x + 0.085}] [expr {$y + 0.085}]
+}
 lassign [dict get $rails left_p] net x1 x2 y
-set ring_x [expr {$ox1 - 0.03}]
-rect m1 [expr {$ring_x - 0.145}] [expr {$y - 0.115}] $x1 [expr {$y + 0.115}] VNW
-rect m1 [expr {$ring_x - 0.145}] [expr {$y - 0.145}] [expr {$ring_x + 0.145}] [expr {$y + 0.145}] VNW
-rect mcon [expr {$ring_x - 0.085}] [expr {$y - 0.085}] [expr {$ring_x + 0.085}] [expr {$y + 0.085}]
+ring_tie [expr {$ox1 - 0.03}] $x1 $y
+ring_tie [expr {$hx1 - 0.3}] $x2 $y
+lassign [dict get $rails right_p] net x1 x2 y
+ring_tie [expr {$hx2 + 0.3}] $x1 $y
 
 # MIM banks: the VBN units above the channel, the VBP units below, each over a device row
 set units {}
