@@ -78,9 +78,10 @@ set capacitors {
   vbp2  VSS  4
 }
 
-# Row segments, left to right. Each device or copy (NAME:K) is placed with its guard ring
-# shared with its neighbour. The P-line starving devices alternate between the VBP1 and the
-# VBP2 device so that both see the same gradient.
+# Row segments, left to right. Each device or copy (NAME:K) shares its guard ring with its
+# neighbour. gap:W leaves W um free, and beside:NAME sets the next device half a short pitch
+# right of NAME in the row above, so that the drops of the two rows interleave. The P-line
+# starving devices run VBP1, VBP2, VBP2, VBP1 in each stage so that both see the same gradient.
 proc starving {stage} {
   return [list p_starve${stage}a:1 p_starve${stage}b:1 p_starve${stage}b:2 p_starve${stage}a:2]
 }
@@ -184,7 +185,7 @@ proc make_device {model w l row height} {
     set sides [list topc 1 botc 0 viagt 0 viagb 100]
   }
   # Wide devices keep first metal only near the channel end of each contact column, which
-  # takes about a third off the starved nodes of the lines; the local interconnect carries the rest.
+  # takes a fifth off the P-line's starved nodes. The local interconnect carries the rest.
   set coverage 100
   if {$w >= 5} { set coverage [string map {p +20 n -20} $row] }
   set cell [magic::gencell_makecell $generator w $w l $l nf 1 m 1 guard 1 \
@@ -425,7 +426,7 @@ ring_tie [expr {$hx1 - 0.3}] $x2 $y
 lassign [dict get $rails right_p] net x1 x2 y
 ring_tie [expr {$hx2 + 0.3}] $x1 $y
 
-# MIM banks: the VBN units above the channel, the VBP units below, each over a device row
+# MIM banks of six units above and below the channel, each over a device row
 set units {}
 foreach {top_net bottom_net count} $capacitors {
   for {set i 0} {$i < $count} {incr i} { lappend units [list $top_net $bottom_net] }
