@@ -526,7 +526,7 @@ for {set i 0} {$i < $count} {incr i} {
 select top cell
 set bbox [lmap value [box values] { expr {$value / 200.0} }]
 puts "krebb_core: [format %.1f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]] x [format %.1f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]] um, $conflicts conflicts"
+if {$conflicts > 0} { puts stderr "krebb_core: $conflicts wiring conflicts"; exit 1 }
 file mkdir build/layout
 gds write build/layout/krebb_core.gds
-if {$conflicts > 0} { puts stderr "krebb_core: $conflicts wiring conflicts"; exit 1 }
 quit -noprompt
