@@ -42,11 +42,11 @@ layout-picture: $(LAYOUT)
 	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/krebb_core_layout.png
 
 # The loop at typical
-loop: ctrl
+loop: ctrl layout
 	signoff sim signoff/krebb.toml loop --corner tt
 
 # Every configuration in signoff/
-signoff: ctrl
+signoff: ctrl layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/corners.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
@@ -61,7 +61,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # Early block figures over the corners (outside CI), recorded in doc/early_figures.md
-early: ctrl venv
+early: ctrl layout venv
 	$(PYTHON) tools/early_figures.py --output doc/early_figures.md
 
 # Loop plot from the last `make loop`

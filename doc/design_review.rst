@@ -108,3 +108,78 @@ cover is still pending it is listed in ``signoff/pending``.
        balance slot, a run of four equal decisions of either kind takes the coarse leg again, and
        twelve equal balance decisions in a row end the lock.
      - row ``monitor_balance``; ``ctrl_bench`` cases with unequal reverse steps
+
+Second round
+------------
+
+Release 0.1 showed that a monitor bias made of fractions of VDD moves the balance point by about
+110 mV of threshold difference over the supply range (R1 above). The plan's second version makes
+every monitor drive a gate-source voltage at zero body bias, ends the replica in a copy of the
+input buffer and feeds the monitors and both drivers from one reference cell, krebb_ref. It was
+reviewed in the same way, and a second reading checked the revised P-line. Findings 10 to 17
+below close R1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 28 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The replica has an even number of inverting stages, so one copied output inverter would make
+       REP fall at launch, and every common decision would read early.
+     - blocks the release
+     - The replica ends in a full copy of krebb_inbuf (both inverters, fixed rails, CAP's load).
+     - rows ``locks`` and ``lock_error`` at every corner
+   * - 11
+     - The monitor bias is fed by a few hundred nanoamps but needs picofarads of decoupling. With the
+       VBP capacitors to VDD the biases open at I/C, tens of microseconds, so early balance decisions
+       read "P slower" and acquisition starts from the wrong side.
+     - costs the settle row
+     - Each decoupling capacitor returns to the rail that lets its diode charge it at full current.
+     - the ``bias`` bench's settling figure at every corner, on a row of our own; row ``settle``
+   * - 12
+     - With both P-line references on NMOS diodes the balance follows VthN0, and sf and fs ask for
+       about 96 mV of P/N correction, more than the wells can give while the replica sits at its
+       target.
+     - costs the sf and fs rows
+     - Each starved P-line stage has two starving PMOS in parallel, one on two zero-body NMOS diodes
+       (the P/N difference) and one on a zero-body PMOS diode (VNW's shift alone).
+     - the ``monitor`` bench's flip point at every corner; rows ``locks`` and ``monitor_balance`` at
+       sf and fs
+   * - 13
+     - The mismatch budget left out the mirrors that feed the reference diodes, which move them one
+       for one in weak inversion.
+     - costs the ``balance_mismatch`` row
+     - The mirrors run in strong inversion and are sized into the budget.
+     - row ``balance_mismatch``, with krebb_ref and the mirrors in every sample
+   * - 14
+     - A PTAT share cannot hold the well limit: it lifts a weak-inversion VGS by about 9 mV over 0 to
+       70 C against the 63 mV that the old reference loses.
+     - costs the well limit rows
+     - The limit reference is a device near its zero-temperature-coefficient point, divided down by
+       matched MOS.
+     - rows ``well_limit_p`` and ``well_limit_n`` at every corner; the ``wdrv`` bench at the
+       crossings
+   * - 15
+     - With the P-line's two references in series stages, the slower stage dominates and sf at 1.4 V
+       and 0 C asks for more correction than VNW can give before the replica passes its target.
+     - costs a crossing
+     - The split is made in parallel inside each stage (finding 12), and the crossings include sf
+       and fs at both ends of supply and temperature.
+     - the crossings table (``make crossings``)
+   * - 16
+     - The process device's current goes as the square of the reference current, so a spread of the
+       reference moves the balance point by about f n UT ln K.
+     - costs a row at the corners
+     - The term is budgeted and the monitor current held within 20% over corners and crossings.
+     - the ``bias`` bench's monitor current at every corner
+   * - 17
+     - Minimum strong devices in the restoring stages add about 1% of delay mismatch a stage, which
+       takes the 3-sigma balance error near 7.3% at ss and 0 C.
+     - costs the ``balance_mismatch`` row
+     - The strong restoring devices are 2 um^2 at the same strength ratio.
+     - row ``balance_mismatch``
