@@ -7,10 +7,24 @@ Xbias_feed bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 
 Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ PMOS unit of the reference
 
 * limit reference
-* The reference sits about 15 mV under the 0.44 V target because the comparator needs
-* about 130 ns to trip while a coarse pulse lifts the well by 0.23 V/us.
-Xref_feed ref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit
-Xref_vgs VDD VDD ref ref sky130_fd_pr__nfet_01v8 W=18 L=2 as=5.22 ad=5.22 ps=36.58 pd=36.58  $ weak inversion, about 0.425 V below VDD at 27 C, isolated p-well on its source
+* The ZTC stack sits near its zero-temperature-coefficient density and two matched diodes
+* halve it. krebb_ref's unit rises about 17% from 0 to 70 C, and the PMOS diode across the
+* stack takes that back, since it draws a tenth of the feed at 27 C and a quarter to a half
+* of it at 70 C, most at fs. The divider carries well under a nanoamp when cold, so matched
+* MIM caps set its ratio during start-up and against the comparator's kicks. The tap sits 15
+* to 30 mV under the trip that a coarse pulse train shows, because the comparator needs 100
+* to 200 ns.
+Xztc_sink_a ztc IBIAS ztc_sink_mid VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4  $ four stacks of two units carry two units with little pull from VDD
+Xztc_sink_b ztc_sink_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4  $ lower half of the stacks
+Xztc_a VDD VDD ztc_1 ztc sky130_fd_pr__nfet_01v8 W=1 L=17.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ W/L 1/70 in four, near the ZTC density at two units, isolated p-well on the stack's source
+Xztc_b ztc_1 VDD ztc_2 ztc sky130_fd_pr__nfet_01v8 W=1 L=17.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ same unit, stacked for length
+Xztc_c ztc_2 VDD ztc_3 ztc sky130_fd_pr__nfet_01v8 W=1 L=17.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ same unit, stacked for length
+Xztc_d ztc_3 VDD ztc ztc sky130_fd_pr__nfet_01v8 W=1 L=17.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ same unit, stacked for length
+Xztc_shunt ztc ztc VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ body on its source, about 10 nA at tt and 27 C
+Xdiv_top VDD VDD ref ref sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ isolated p-well on its source, matched to the lower diode
+Xdiv_bottom ref ref ztc ztc sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ isolated p-well on its source, long and narrow so it draws little when hot
+Xdiv_cap_top VDD ref sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF, matched to the lower cap
+Xdiv_cap_bottom ref ztc sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF, swamps the comparator's gate
 
 * limit comparator
 Xcomp_sink comp_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two units, sets the speed at the trip
@@ -70,7 +84,7 @@ Xrevf_nand_c rev_fine_off rev VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29
 Xrevf_nand_d rev_fine_off FINE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
 
 * forward sink
-Xfwd_feed fwd_bias bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4  $ four units
+Xfwd_feed fwd_bias bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2  $ two units
 Xfwd_diode fwd_bias fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror unit, short L keeps the gate charge small
 Xfwd_bias_cap fwd_bias VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50  $ 5 pF, returned to VDD so the line starts on the conducting side
 Xfwd_casc_feed fwd_cascode_bias bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ one unit
@@ -79,20 +93,20 @@ Xfwd_casc_diode_b fwd_cascode_1 fwd_cascode_bias fwd_cascode_2 VSS sky130_fd_pr_
 Xfwd_casc_diode_c fwd_cascode_2 fwd_cascode_bias fwd_cascode_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
 Xfwd_casc_diode_d fwd_cascode_3 fwd_cascode_bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
 Xfwd_cascode_cap fwd_cascode_bias VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF against the switch kick
-Xfwd_coarse fwd_coarse_drain fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=78  $ mirror units
-Xfwd_coarse_casc fwd_coarse_switch fwd_cascode_bias fwd_coarse_drain VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=78  $ one per mirror unit
+Xfwd_coarse fwd_coarse_drain fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=118  $ mirror units
+Xfwd_coarse_casc fwd_coarse_switch fwd_cascode_bias fwd_coarse_drain VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=118  $ one per mirror unit
 Xfwd_coarse_sw WELL fwd_coarse_off fwd_coarse_switch VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ under 50 mV drop
-Xfwd_fine fwd_fine_drain fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=21  $ mirror units
-Xfwd_fine_casc fwd_fine_switch fwd_cascode_bias fwd_fine_drain VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=21  $ one per mirror unit
+Xfwd_fine fwd_fine_drain fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=35  $ mirror units
+Xfwd_fine_casc fwd_fine_switch fwd_cascode_bias fwd_fine_drain VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=35  $ one per mirror unit
 Xfwd_fine_sw WELL fwd_fine_off fwd_fine_switch VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ under 50 mV drop
 
 * reverse source
-Xrev_feed rev_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two units
+Xrev_feed rev_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit
 Xrev_diode rev_bias rev_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror unit
 Xrev_bias_cap rev_bias VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50  $ 5 pF, returned to VSS so the line starts on the conducting side
-Xrev_coarse rev_coarse_drain rev_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=140  $ mirror units, no cascode for headroom near the rail
+Xrev_coarse rev_coarse_drain rev_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=236  $ mirror units, no cascode for headroom near the rail
 Xrev_coarse_sw WELL rev_coarse_off rev_coarse_drain VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ under 50 mV drop
-Xrev_fine rev_fine_drain rev_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=35  $ mirror units
+Xrev_fine rev_fine_drain rev_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=59  $ mirror units
 Xrev_fine_sw WELL rev_fine_off rev_fine_drain VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ under 50 mV drop
 
 * well clamp
@@ -138,4 +152,9 @@ Cw_rev_fine_off rev_fine_off VSS 1.1f
 Cw_rev_nand_1 rev_nand_1 VSS 0.7f
 Cw_revc_nand_1 revc_nand_1 VSS 0.7f
 Cw_revf_nand_1 revf_nand_1 VSS 0.7f
+Cw_ztc ztc VSS 1.5f
+Cw_ztc_sink_mid ztc_sink_mid VSS 0.7f
+Cw_ztc_1 ztc_1 VSS 0.7f
+Cw_ztc_2 ztc_2 VSS 0.7f
+Cw_ztc_3 ztc_3 VSS 0.7f
 .ends

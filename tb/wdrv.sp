@@ -1,9 +1,10 @@
 krebb well drivers: start-up, coarse, fine and reverse steps, limit, held pump and idle power
 .include $ROOT/tb/domain.spice
 
-* supply ramp from zero, the drivers draw through an ammeter
+* supply ramp from zero, the drivers and the reference each draw through an ammeter
 Vsupply vdd 0 PWL(0 0 10u {vdd})
 Vdriver vdd vdd_driver 0
+Vreference vdd vdd_reference 0
 
 * EN from off chip, high once VDD has settled
 Ven en_source 0 PWL(0 0 12u 0 12.0002u {vdd})
@@ -27,9 +28,11 @@ Rnw_up reverse_source nw_up 1k
 Rfine fine_source fine 1k
 
 * reference, drivers and the domain load
-Xref vdd_driver 0 imon idrvp idrvn krebb_ref
-Xdrive_p pw_up pw_dn fine en vpw lim_p idrvp vdd_driver 0 krebb_wdrv_p
-Xdrive_n nw_up nw_dn fine en vnw lim_n idrvn vdd_driver 0 krebb_wdrv_n
+Xref vdd_reference 0 imon idrvp idrvn krebb_ref
+Vbias_p idrvp ibias_p 0
+Vbias_n idrvn ibias_n 0
+Xdrive_p pw_up pw_dn fine en vpw lim_p ibias_p vdd_driver 0 krebb_wdrv_p
+Xdrive_n nw_up nw_dn fine en vnw lim_n ibias_n vdd_driver 0 krebb_wdrv_n
 Xdomain vpw vnw vdd 0 krebb_domain
 Clim_p lim_p 0 5f
 Clim_n lim_n 0 5f
@@ -38,12 +41,15 @@ Clim_n lim_n 0 5f
 .tran 0.5n 28u 0 2n uic
 
 .control
-save vdd vpw vnw lim_p lim_n i(Vdriver)
+save vdd vpw vnw lim_p lim_n i(Vdriver) i(Vreference) i(Vbias_p) i(Vbias_n) xdrive_p.ref xdrive_n.ref
 run
 let vh = 0.5*v(vdd)[length(v(vdd))-1]
 let dist_p = v(vpw)
 let dist_n = v(vdd) - v(vnw)
-let power = v(vdd) * i(Vdriver)
+let power = v(vdd) * (i(Vdriver) + i(Vreference))
+let driver_power = v(vdd) * (i(Vdriver) + i(Vbias_p) + i(Vbias_n))
+let ref_p = v(xdrive_p.ref)
+let ref_n = v(vdd) - v(xdrive_n.ref)
 
 * Every measure below is reached only when its event exists, because a failed measure
 * voids the run. A figure whose event is missing prints -1.
@@ -138,15 +144,39 @@ let fine_n_mv = 1000 * (f1_n - f0_n)
 echo "fine_p_mv = $&fine_p_mv"
 echo "fine_n_mv = $&fine_n_mv"
 
-* forward pump held on
+* forward pump held on, where LIM rises and the peak after the cut
+meas tran held_lim_p_max max v(lim_p) from=24.5u to=28u
+meas tran held_lim_n_max max v(lim_n) from=24.5u to=28u
+let lim_held_p_v = -1
+let lim_held_n_v = -1
+if held_lim_p_max > vh
+  meas tran lim_held_time_p when v(lim_p)=$&vh rise=1 from=24.5u
+  meas tran lim_held_at_p find dist_p at=$&lim_held_time_p
+  let lim_held_p_v = lim_held_at_p
+end
+if held_lim_n_max > vh
+  meas tran lim_held_time_n when v(lim_n)=$&vh rise=1 from=24.5u
+  meas tran lim_held_at_n find dist_n at=$&lim_held_time_n
+  let lim_held_n_v = lim_held_at_n
+end
+echo "lim_held_p_v = $&lim_held_p_v"
+echo "lim_held_n_v = $&lim_held_n_v"
 meas tran held_p_max_v max dist_p from=24.5u to=28u
 meas tran held_n_max_v max dist_n from=24.5u to=28u
 echo "held_p_max_v = $&held_p_max_v"
 echo "held_n_max_v = $&held_n_max_v"
 
-* both drivers idle with EN high, between the fine train and the held pump
+* idle with EN high, between the fine train and the held pump
+* The drivers' share counts the unit that each takes from krebb_ref.
+meas tran ref_p_v avg ref_p from=23.7u to=24.4u
+meas tran ref_n_v avg ref_n from=23.7u to=24.4u
+echo "ref_p_v = $&ref_p_v"
+echo "ref_n_v = $&ref_n_v"
 meas tran idle_w avg power from=23.7u to=24.4u
+meas tran driver_idle_w avg driver_power from=23.7u to=24.4u
 let idle_uw = 1e6 * idle_w
+let driver_idle_uw = 1e6 * driver_idle_w
 echo "idle_uw = $&idle_uw"
+echo "driver_idle_uw = $&driver_idle_uw"
 .endc
 .end
