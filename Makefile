@@ -7,7 +7,7 @@ RTL := rtl/krebb_ctrl.sv rtl/krebb_ctrl_cosim.v
 VENV := $(BUILD)/venv
 PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all ctrl loop test signoff early plot lint venv clean
+.PHONY: all ctrl loop test signoff early crossings plot lint venv clean
 
 all: ctrl
 
@@ -46,6 +46,12 @@ $(VENV)/ready: requirements.txt
 # Early block figures over the corners (outside CI), recorded in doc/early_figures.md
 early: ctrl venv
 	$(PYTHON) tools/early_figures.py --output doc/early_figures.md
+
+# Each block's shortest bench at the crossings of tools/crossings.toml (outside CI), recorded in
+# doc/crossings.md; BENCHES="wdrv replica" runs some of them
+BENCHES ?= replica monitor bias ref wdrv
+crossings: venv
+	$(PYTHON) tools/crossings.py --benches $(BENCHES) --output doc/crossings.md
 
 # Loop plot from the last `make loop`
 plot: venv

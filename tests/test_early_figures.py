@@ -66,3 +66,8 @@ def test_worst_picks_failing_side_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(ValueError):
         ef.worst({}, ("min", 1.0))
+
+
+def test_sim_output_for_a_missing_bench_fails():
+    with pytest.raises(ValueError, match="no bench ref"):
+        ef.check_sim_output("SIGNOFF ERROR: there is no bench ref; there are: loop, replica\n", "ref", "tt")

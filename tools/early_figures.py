@@ -11,6 +11,7 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 CONFIG = "signoff/krebb.toml"
+RUNS = Path("build/signoff/early")
 
 # figure, bench, unit, budget check, budget text, corners the budget applies to
 FIGURES = [
@@ -60,7 +61,8 @@ def check_sim_output(text, bench, corner):
     prefix = f"{bench} {corner}: "
     lines = [line for line in text.splitlines() if line.startswith(prefix)]
     if len(lines) != 1:
-        raise ValueError(f"{bench} at {corner}: expected one result line, found {len(lines)}")
+        last = text.strip().splitlines()[-1:] or ["no output"]
+        raise ValueError(f"{bench} at {corner}: expected one result line, found {len(lines)} ({last[0]})")
     if FAILED_RUN.match(lines[0]):
         raise ValueError(f"{bench} at {corner}: {lines[0][len(prefix):]}")
 
@@ -89,19 +91,21 @@ def worst(values, check):
     return max(values, key=lambda corner: abs(values[corner] - middle))
 
 
-def run_bench(bench, corners):
-    """Corners of one bench in turn: signoff empties the bench's run folder at each call."""
-    results = {}
-    for corner in corners:
-        process = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
-                                 capture_output=True, text=True)
-        log = Path("build/signoff") / f"krebb.sim.{bench}" / "spec" / bench / corner / "run.log"
-        try:
-            check_sim_output(process.stdout, bench, corner)
-            results[corner] = parse_run_log(log.read_text(errors="replace"))
-        except (ValueError, OSError) as error:
-            results[corner] = error
-    return results
+def run_corner(config, bench, corner, out):
+    """One `signoff sim` run on one core: its figures, or the error that stopped it."""
+    process = subprocess.run(["signoff", "sim", config, bench, "--corner", corner,
+                              "--out", str(out), "-j", "1"], capture_output=True, text=True)
+    log = Path(out) / "spec" / bench / corner / "run.log"
+    try:
+        check_sim_output(process.stdout + process.stderr, bench, corner)
+        return parse_run_log(log.read_text(errors="replace"))
+    except (ValueError, OSError) as error:
+        return error
+
+
+def run_bench(bench, corners, config=CONFIG, runs=RUNS):
+    """Corners of one bench in turn, each in a folder of its own since signoff empties it."""
+    return {corner: run_corner(config, bench, corner, runs / bench / corner) for corner in corners}
 
 
 def table(results):
@@ -138,7 +142,7 @@ def table(results):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default="doc/early_figures.md")
-    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--workers", type=int, default=2, choices=[1, 2])
     arguments = parser.parse_args()
 
     benches = sorted({bench for _, bench, *_ in FIGURES})

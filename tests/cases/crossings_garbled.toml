@@ -1,0 +1,3 @@
+[[corner]
+name = "ss_1v8_0c"
+process = ss

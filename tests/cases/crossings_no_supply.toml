@@ -1,0 +1,4 @@
+[[corner]]
+name = "ff_hot"
+process = "ff"
+temp = 70
