@@ -143,4 +143,69 @@ use a longer L.
 
 At 15 to 30 nA of bias the limit comparator took about 1 us, so LIM tripped at 0.52 V in a pulse
 train and a held pump reached 0.54 V. A two-unit tail and lighter nodes bring its delay to about
-130 ns, and the reference sits about 15 mV under 0.44 V to cover that delay.
+100 to 200 ns (wdrv bench, schematic, over the corners), and the reference sits 15 to 30 mV
+under the trip to cover that delay.
+
+## Well drivers: limit reference that followed krebb_ref
+
+The new limit reference is a stack of four long NMOS run near their zero-temperature-coefficient
+point (about 0.84 V) and halved by two matched diodes. Fed from krebb_ref alone, whose current
+rises 17% from 0 to 70 C, the trip ran from 0.40 V to above 0.48 V (fs, 1.8 V, 70 C). A
+diode-connected PMOS across the stack, which draws about 10 nA at 27 C and 35 to 67 nA at 70 C,
+takes that rise back, and the reference now spans 0.395 to 0.437 V over the corners.
+
+## Well drivers: an unequal divider
+
+A 16:1 divider of unlike devices for the limit reference read 0.46 V in the pulse-train bench
+against 0.41 V at DC, because in a transient the tap follows the capacitances rather than the
+DC ratio. The divider is now 1:1, two matched devices with matched 0.5 pF MIM capacitors across
+them.
+
+## Well drivers: a local current loop that settled wrong
+
+A local loop that set the reference stack's current had a loop gain near 1 in moderate inversion,
+and it took over 20 us to settle to 0.757 V instead of its 0.86 V operating point. It was dropped
+for the PMOS shunt above.
+
+## Well drivers: pump steps after the feeds were halved
+
+Halving the forward and reverse feeds to save power raised the steps by 33%, because the short
+mirror units copy their diode differently at the lower current. The mirror counts were set again
+from the measured steps, which also brought the N-well's coarse step at ff back from 16.5 mV
+into the 8 to 16 mV window.
+
+## Well drivers: supply pull of the gate-line feed
+
+The single NMOS that fed the PMOS gate line pulled the limit reference by about 4 mV over the
+supply range through its drain-induced barrier lowering. A stack of two units halves that.
+
+## Layout: mirrors drawn with zero width
+
+The layout script split wide devices into copies with `W/copies`, which Tcl evaluates as integer
+division when both are whole numbers, so the mirrors came out with zero width. The division is
+now done in floating point.
+
+## Layout: the VBP1 diodes shorted to VSS
+
+Cutting the hole for the bias group out of the deep n-well also erased the isolated P-wells of the
+VBP1 diodes, which had been drawn first, so p1mid and VBP1 extracted onto the substrate. The
+isolated wells are now drawn after the hole is cut.
+
+## Layout: open gates on longer devices
+
+On devices of L = 0.3 and 0.5 um the gate wire stopped at the gate edge, 5 to 20 nm short of the
+contact metal, and LVS found the gates open. The wire now runs to the gate centre.
+
+## Layout: wires of the two rows colliding in the channel
+
+The PMOS and NMOS rows placed their vertical wires at the same x, and two via2 cuts of one net
+came 0.36 um apart on a track. Every short device now sits on one 2.9 um pitch, the NMOS row is
+set half a pitch off where needed, and the script checks every wire it adds for shorts and
+spacing and writes no GDS when one fails.
+
+## Layout: starved nodes far above their estimates
+
+The schematic carried 1 fF of wire load on each starved node, and the extraction gives 17.5 to
+35 fF. Shortening the first-metal columns of the wide devices cut the P-line's starved nodes by
+about a fifth, but the lines run about 1.5 times slower extracted than on the schematic, so the
+line sizes are set on the extracted core.
