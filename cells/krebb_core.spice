@@ -8,8 +8,8 @@ Xbuffer2n go go_b VSS VPW sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=
 Xbuffer2p go go_b VDD VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ drives both line inputs
 
 * lines and bias
-Xbias IBIAS vbn vbp1 vbp2 VDD VSS krebb_monbias
-Xnline go nout vbn VDD VSS VPW VNW krebb_nline
+Xbias IBIAS vbp1 vbp2 VDD VSS krebb_monbias
+Xnline go nout IBIAS VDD VSS VPW VNW krebb_nline
 Xpline go pout vbp1 vbp2 VDD VSS VPW VNW krebb_pline
 
 * arbiter, N-line on A
@@ -31,7 +31,7 @@ Cw_pout pout VSS 3f
 Cw_nfirst nfirst VSS 0.9f
 Cw_done_b done_b VSS 0.7f
 Cw_done_stack done_stack VSS 0.5f
-Cw_vbn vbn VSS 10f
+Cw_vbn IBIAS VSS 10f
 Cw_vbp1 vbp1 VSS 10f
 Cw_vbp2 vbp2 VSS 10f
 .ends krebb_core

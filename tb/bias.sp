@@ -1,71 +1,195 @@
-krebb bias: divider voltages, supply shift and power of krebb_monbias, and the line delays at 1.4 V
-.param vpw_bal=0.25 vnw_bal=0.25
+krebb bias: settling after a supply ramp, monitor current, power and the balance point against supply
 
-* bias alone, swept from 1.4 V to 1.8 V with its wells at the balance point
-Vref vref 0 {vdd}
-Vbias vdd_bias 0 {vdd}
-Vpwb vpw_bias 0 {vpw_bal}
-Vnwb vnw_bias vdd_bias {-vnw_bal}
-Xbias vbn vbp vdd_bias 0 vpw_bias vnw_bias krebb_monbias
+* Bias alone from its own reference, on a supply that ramps from zero in 10 us. Its supply
+* current and the reference current into VBN pass through ammeters.
+Vramp vdd_ramp 0 pwl(0 0 10u {vdd})
+Vbias_supply vdd_ramp vdd_bias 0
+Xref_ramp vdd_ramp 0 imon_out idrvp_ramp idrvn_ramp krebb_ref
+Vimon imon_out vbn 0
+Xbias vbn vbp1 vbp2 vdd_bias 0 krebb_monbias
+Xdrvp_ramp idrvp_ramp idrvp_ramp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdrvn_ramp idrvn_ramp idrvn_ramp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* core at 1.4 V with held wells
+* monitor copy on its own supply, held wells through 1 kohm, MON_GO through 1 kohm
+.subckt supply_point GO VDD vpw_set=0.25 vnw_set=0.25
+Rgo GO MON_GO 1k
+Xref VDD 0 IMON IDRVP IDRVN krebb_ref
+XCORE MON_GO MON_NSLOW MON_DONE IMON VDD 0 VPW VNW krebb_core
+Xdrvp IDRVP IDRVP 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdrvn IDRVN IDRVN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Vpw pw_src 0 {vpw_set}
+Rpw pw_src VPW 1k
+Cpw VPW 0 100p
+Vnw nw_src VDD {-vnw_set}
+Rnw nw_src VNW 1k
+Cnw VNW VDD 100p
+Cns MON_NSLOW 0 5f
+Cdn MON_DONE 0 5f
+.ends
+
+* Monitor pairs at 1.4 V and 1.8 V, VPW at three points about the middle of the range and
+* VDD - VNW at 0.25 V. They run in a second transient, in which the ramped bias is held.
 Vlow vdd_low 0 1.4
-Vpw pw_src 0 {vpw_bal}
-Rpw pw_src vpw 1k
-Cpw vpw 0 100p
-Vnw nw_src vdd_low {-vnw_bal}
-Rnw nw_src vnw 1k
-Cnw vnw vdd_low 100p
-Vgo go_src 0 pulse(0 1.4 200n 200p 200p 60u 100u)
-Rgo go_src mon_go 1k
-Xref vdd_low 0 imon idrvp idrvn krebb_ref
-Xcore mon_go mon_nslow mon_done imon vdd_low 0 vpw vnw krebb_core
+Vhigh vdd_high 0 1.8
+Vmonitor_on monitor_on 0 0
+Vgo_low go_low_raw 0 pwl(0 0 100n 0 100.2n 1.4 300n 1.4 300.2n 0 400n 0 400.2n 1.4)
+Vgo_high go_high_raw 0 pwl(0 0 100n 0 100.2n 1.8 300n 1.8 300.2n 0 400n 0 400.2n 1.8)
+Bgo_low go_low 0 V = v(go_low_raw)*v(monitor_on)
+Bgo_high go_high 0 V = v(go_high_raw)*v(monitor_on)
+Xl0 go_low vdd_low supply_point vpw_set=0.125
+Xl1 go_low vdd_low supply_point vpw_set=0.25
+Xl2 go_low vdd_low supply_point vpw_set=0.375
+Xh0 go_high vdd_high supply_point vpw_set=0.125
+Xh1 go_high vdd_high supply_point vpw_set=0.25
+Xh2 go_high vdd_high supply_point vpw_set=0.375
+
+* threshold of an N-line-like device against its body, for the shift in mV
+Vbody body 0 0
+Ibody 0 probe 200n
+Xprobe probe probe 0 body sky130_fd_pr__nfet_01v8 W=20 L=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 .control
-* The bias has no latch or start-up path, so a DC sweep gives its operating points directly.
-save v(vdd_bias) v(vref) v(vbn) v(vbp) i(vbias)
-dc vbias 1.3 1.9 0.05
-let vnom = v(vref)[0]
-let drop = v(vdd_bias) - v(vbp)
-let supply_current = -i(vbias)
-meas dc vbn_v find v(vbn) at=$&vnom
-meas dc vbp_drop_v find drop at=$&vnom
-meas dc idd find supply_current at=$&vnom
-meas dc vbn_low find v(vbn) at=1.4
-meas dc vbn_high find v(vbn) at=1.8
-meas dc drop_low find drop at=1.4
-meas dc drop_high find drop at=1.8
-let vbn_shift_mv = 1000*(vbn_high - vbn_low)
-let vbp_shift_mv = 1000*(drop_high - drop_low)
-let bias_uw = 1e6*idd*vnom
+save v(vdd_ramp) v(vbn) v(vbp1) v(vbp2) i(vbias_supply) i(vimon)
+foreach p l0 l1 l2 h0 h1 h2
+  save v(x{$p}.xcore.go) v(x{$p}.xcore.nout) v(x{$p}.xcore.pout) v(x{$p}.imon) v(x{$p}.xcore.vbp1) v(x{$p}.xcore.vbp2)
+end
+
+* settling: the last time after the ramp at which a bias is more than 2 mV off its value at
+* 30 us; a bias that is still off at the end prints 20 us
+tran 10n 30u
+let vend = v(vdd_ramp)[length(v(vdd_ramp))-1]
+let vbn = v(vbn)
+let drop_p1 = v(vdd_ramp) - v(vbp1)
+let drop_p2 = v(vdd_ramp) - v(vbp2)
+let settle_us = 0
+foreach b vbn drop_p1 drop_p2
+  let w = {$b}
+  let off = abs(w - w[length(w)-1])
+  let last = -1
+  meas tran last when off=0.002 fall=last from=10u to=30u
+  let t_b = 0
+  if off[length(off)-1] gt 0.002
+    let t_b = 20
+  else
+    if last gt 0
+      let t_b = 1e6*(last - 10u)
+    end
+  end
+  if t_b gt settle_us
+    let settle_us = t_b
+  end
+end
+meas tran ibias_avg avg i(vbias_supply) from=28u to=30u
+meas tran imon_avg avg i(vimon) from=28u to=30u
+let bias_power_uw = 1e6*ibias_avg*vend
+let imon_na = 1e9*imon_avg
+let vbn_v = v(vbn)[length(v(vbn))-1]
+let vbp1_drop_v = drop_p1[length(drop_p1)-1]
+let vbp2_drop_v = drop_p2[length(drop_p2)-1]
+set settle_us = "$&settle_us"
+set bias_power_uw = "$&bias_power_uw"
+set imon_na = "$&imon_na"
 set vbn_v = "$&vbn_v"
-set vbp_drop_v = "$&vbp_drop_v"
-set vbn_shift_mv = "$&vbn_shift_mv"
-set vbp_shift_mv = "$&vbp_shift_mv"
-set bias_uw = "$&bias_uw"
+set vbp1_drop_v = "$&vbp1_drop_v"
+set vbp2_drop_v = "$&vbp2_drop_v"
 
-* line delays at 1.4 V, one launch
-save v(xcore.go) v(xcore.nout) v(xcore.pout)
-tran 1n 50u
-let tn = -1
-let tp = -1
-meas tran tn trig v(xcore.go) val=0.7 rise=1 targ v(xcore.nout) val=0.7 rise=1
-meas tran tp trig v(xcore.go) val=0.7 rise=1 targ v(xcore.pout) val=0.7 rise=1
-let tn_ns = -1
-let tp_ns = -1
-if tn gt 0
-  let tn_ns = 1e9*tn
-end
-if tp gt 0
-  let tp_ns = 1e9*tp
+* balance against supply, second launch at each supply
+alter vmonitor_on dc=1
+tran 1n 1.2u
+let g = vector(6)
+let valid = 1
+let kick_mv = 0
+let n = 0
+foreach p l0 l1 l2 h0 h1 h2
+  let vh = 0.7
+  if n ge 3
+    let vh = 0.9
+  end
+  let edge = -1
+  meas tran edge trig v(x{$p}.xcore.go) val=$&vh rise=2 targ v(x{$p}.xcore.nout) val=$&vh rise=2
+  let tn = edge
+  let edge = -1
+  meas tran edge trig v(x{$p}.xcore.go) val=$&vh rise=2 targ v(x{$p}.xcore.pout) val=$&vh rise=2
+  let tp = edge
+  if (tn gt 0) and (tp gt 0)
+    let g[n] = ln(tn/tp)
+  else
+    let valid = 0
+  end
+  let n = n + 1
 end
 
+* Kicks: the largest move of each bias during the measured launch at 1.8 V, from its value
+* just before it.
+let nb = 0
+foreach b imon xcore.vbp1 xcore.vbp2
+  let w = v(xh1.{$b})
+  meas tran before find w at=399n
+  meas tran low max w from=400n to=1.2u
+  meas tran high min w from=400n to=1.2u
+  let k = 1000*abs(low - before)
+  if abs(high - before) gt abs(low - before)
+    let k = 1000*abs(high - before)
+  end
+  set kick_$&nb = "$&k"
+  let nb = nb + 1
+end
+
+* flip VPW at each supply from a parabola through the three points, then the shift as the
+* threshold change of the probe between the two body voltages
+let shift_mv = -1
+let flip_low_v = -1
+let flip_high_v = -1
+if valid
+  foreach s 0 3
+    let a = g[$s]
+    let b = g[$s+1]
+    let c = g[$s+2]
+    let c2 = (a - 2*b + c)/2
+    let c1 = (c - a)/2
+    let c0 = b
+    let u = -c0/c1
+    if abs(c2) gt 1e-6
+      let disc = c1*c1 - 4*c2*c0
+      if disc ge 0
+        let u1 = (-c1 + sqrt(disc))/(2*c2)
+        let u2 = (-c1 - sqrt(disc))/(2*c2)
+        let u = u1
+        if abs(u2) lt abs(u1)
+          let u = u2
+        end
+      end
+    end
+    let flip_{$s} = 0.25 + 0.125*u
+  end
+  let flip_low_v = flip_0
+  let flip_high_v = flip_3
+  set flip_low_v = "$&flip_low_v"
+  set flip_high_v = "$&flip_high_v"
+  set shift_mv = -1
+  save v(probe)
+  dc vbody 0 0.5 0.005
+  meas dc vgs_low find v(probe) at=$flip_low_v
+  meas dc vgs_high find v(probe) at=$flip_high_v
+  let shift_mv = 1000*(vgs_low - vgs_high)
+  set shift_mv = "$&shift_mv"
+else
+  set flip_low_v = -1
+  set flip_high_v = -1
+  set shift_mv = -1
+end
+
+echo "settle_us = $settle_us"
+echo "bias_power_uw = $bias_power_uw"
+echo "imon_na = $imon_na"
 echo "vbn_v = $vbn_v"
-echo "vbp_drop_v = $vbp_drop_v"
-echo "vbn_shift_mv = $vbn_shift_mv"
-echo "vbp_shift_mv = $vbp_shift_mv"
-echo "bias_uw = $bias_uw"
-echo "tn_ns = $&tn_ns"
-echo "tp_ns = $&tp_ns"
+echo "vbp1_drop_v = $vbp1_drop_v"
+echo "vbp2_drop_v = $vbp2_drop_v"
+echo "kick_vbn_mv = $kick_0"
+echo "kick_vbp1_mv = $kick_1"
+echo "kick_vbp2_mv = $kick_2"
+echo "flip_low_v = $flip_low_v"
+echo "flip_high_v = $flip_high_v"
+echo "shift_mv = $shift_mv"
 .endc
 .end

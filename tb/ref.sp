@@ -1,0 +1,68 @@
+krebb ref: output currents, supply dependence, start-up from a supply ramp and power of krebb_ref
+
+* The reference feeds the monitor bias and two copies of the drivers' input diode through
+* ammeters, from a supply that ramps from zero in 10 us.
+Vsupply vdd 0 pwl(0 0 10u {vdd})
+Vref_supply vdd vdd_ref 0
+Xref vdd_ref 0 imon_out idrvp_out idrvn_out krebb_ref
+Vimon imon_out imon 0
+Vidrvp idrvp_out idrvp 0
+Vidrvn idrvn_out idrvn 0
+Xbias imon vbp1 vbp2 vdd 0 krebb_monbias
+Xdrvp idrvp idrvp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdrvn idrvn idrvn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+.control
+save v(vdd) i(vref_supply) i(vimon) i(vidrvp) i(vidrvn)
+tran 10n 30u
+
+* final values, averaged over the last 2 us
+meas tran idrv_avg avg i(vidrvp) from=28u to=30u
+meas tran idrvn_avg avg i(vidrvn) from=28u to=30u
+meas tran imon_avg avg i(vimon) from=28u to=30u
+meas tran isupply_avg avg i(vref_supply) from=28u to=30u
+let iout_na = 1e9*idrv_avg
+let iout_n_na = 1e9*idrvn_avg
+let imon_na = 1e9*imon_avg
+let vfinal = v(vdd)[length(v(vdd))-1]
+let ref_power_uw = 1e6*isupply_avg*vfinal
+
+* start-up: the last time after the ramp at which the driver output is more than 2% off
+* its final value; an output that never gets within 2% prints 20 us
+let off = abs(i(vidrvp)/idrv_avg - 1)
+let start_us = 20
+let last = -1
+meas tran last when off=0.02 fall=last from=10u to=30u
+let outside = off[length(off)-1] gt 0.02
+if outside eq 0
+  let start_us = 0
+  if last gt 0
+    let start_us = 1e6*(last - 10u)
+  end
+end
+
+set iout_na = "$&iout_na"
+set iout_n_na = "$&iout_n_na"
+set imon_na = "$&imon_na"
+set ref_power_uw = "$&ref_power_uw"
+set start_us = "$&start_us"
+
+* supply dependence from 1.4 to 1.8 V, from a DC sweep
+save i(vidrvp) i(vimon)
+dc vsupply 1.4 1.8 0.4
+let i_low = i(vidrvp)[0]
+let i_high = i(vidrvp)[1]
+let supply_pct = 100*(i_high - i_low)/(0.5*(i_high + i_low))
+let m_low = i(vimon)[0]
+let m_high = i(vimon)[1]
+let supply_mon_pct = 100*(m_high - m_low)/(0.5*(m_high + m_low))
+
+echo "iout_na = $iout_na"
+echo "iout_n_na = $iout_n_na"
+echo "imon_na = $imon_na"
+echo "ref_power_uw = $ref_power_uw"
+echo "start_us = $start_us"
+echo "supply_pct = $&supply_pct"
+echo "supply_mon_pct = $&supply_mon_pct"
+.endc
+.end
