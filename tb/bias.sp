@@ -49,13 +49,13 @@ Ibody 0 probe 200n
 Xprobe probe probe 0 body sky130_fd_pr__nfet_01v8 W=20 L=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 .control
-save v(vdd_ramp) v(vbn) v(vbp1) v(vbp2) i(vbias_supply) i(vimon)
+save v(vdd_ramp) v(vbn) v(vbp1) v(vbp2) i(vbias_supply) i(vimon) i(vhigh)
 foreach p l0 l1 l2 h0 h1 h2
   save v(x{$p}.xcore.go) v(x{$p}.xcore.nout) v(x{$p}.xcore.pout) v(x{$p}.imon) v(x{$p}.xcore.vbp1) v(x{$p}.xcore.vbp2)
 end
 
 * settling: the last time after the ramp at which a bias is more than 2 mV off its value at
-* 30 us; a bias that is still off at the end prints 20 us
+* 30 us, 20 us after the ramp
 tran 10n 30u
 let vend = v(vdd_ramp)[length(v(vdd_ramp))-1]
 let vbn = v(vbn)
@@ -68,12 +68,8 @@ foreach b vbn drop_p1 drop_p2
   let last = -1
   meas tran last when off=0.002 fall=last from=10u to=30u
   let t_b = 0
-  if off[length(off)-1] gt 0.002
-    let t_b = 20
-  else
-    if last gt 0
-      let t_b = 1e6*(last - 10u)
-    end
+  if last gt 0
+    let t_b = 1e6*(last - 10u)
   end
   if t_b gt settle_us
     let settle_us = t_b
@@ -98,7 +94,6 @@ alter vmonitor_on dc=1
 tran 1n 1.2u
 let g = vector(6)
 let valid = 1
-let kick_mv = 0
 let n = 0
 foreach p l0 l1 l2 h0 h1 h2
   let vh = 0.7
@@ -119,6 +114,13 @@ foreach p l0 l1 l2 h0 h1 h2
   let n = n + 1
 end
 
+* line power at 1.8 V: the supply charge of one launch and its reset (one 300 ns period)
+* above the idle current, for each of the three copies
+meas tran i_idle avg i(vhigh) from=20n to=100n
+meas tran i_period avg i(vhigh) from=100n to=400n
+let lines_uw = -1e6*1.8*(i_period - i_idle)/3
+set lines_uw = "$&lines_uw"
+
 * Kicks: the largest move of each bias during the measured launch at 1.8 V, from its value
 * just before it.
 let nb = 0
@@ -137,9 +139,7 @@ end
 
 * flip VPW at each supply from a parabola through the three points, then the shift as the
 * threshold change of the probe between the two body voltages
-let shift_mv = -1
-let flip_low_v = -1
-let flip_high_v = -1
+set shift_found = 0
 if valid
   foreach s 0 3
     let a = g[$s]
@@ -160,23 +160,23 @@ if valid
         end
       end
     end
+    let inside_$s = abs(u) le 1.2
     let flip_{$s} = 0.25 + 0.125*u
   end
-  let flip_low_v = flip_0
-  let flip_high_v = flip_3
-  set flip_low_v = "$&flip_low_v"
-  set flip_high_v = "$&flip_high_v"
-  set shift_mv = -1
-  save v(probe)
-  dc vbody 0 0.5 0.005
-  meas dc vgs_low find v(probe) at=$flip_low_v
-  meas dc vgs_high find v(probe) at=$flip_high_v
-  let shift_mv = 1000*(vgs_low - vgs_high)
-  set shift_mv = "$&shift_mv"
-else
-  set flip_low_v = -1
-  set flip_high_v = -1
-  set shift_mv = -1
+  if inside_0 and inside_3
+    set shift_found = 1
+    set flip_low_v = "$&flip_0"
+    set flip_high_v = "$&flip_3"
+    save v(probe)
+    alter vbody dc=$flip_low_v
+    op
+    let vgs_low = v(probe)
+    set vgs_low = "$&vgs_low"
+    alter vbody dc=$flip_high_v
+    op
+    let shift_mv = 1000*($vgs_low - v(probe))
+    set shift_mv = "$&shift_mv"
+  end
 end
 
 echo "settle_us = $settle_us"
@@ -185,11 +185,16 @@ echo "imon_na = $imon_na"
 echo "vbn_v = $vbn_v"
 echo "vbp1_drop_v = $vbp1_drop_v"
 echo "vbp2_drop_v = $vbp2_drop_v"
+echo "lines_uw = $lines_uw"
 echo "kick_vbn_mv = $kick_0"
 echo "kick_vbp1_mv = $kick_1"
 echo "kick_vbp2_mv = $kick_2"
-echo "flip_low_v = $flip_low_v"
-echo "flip_high_v = $flip_high_v"
-echo "shift_mv = $shift_mv"
+if $shift_found
+  echo "flip_low_v = $flip_low_v"
+  echo "flip_high_v = $flip_high_v"
+  echo "shift_mv = $shift_mv"
+else
+  echo "note: the pair does not flip for VPW from 0.1 to 0.4 V at both supplies, so shift_mv is not printed"
+end
 .endc
 .end

@@ -74,6 +74,18 @@ Xmb3 go vdd monitor_point vpw_set=0.25 vnw_set=0.375
 Xmb4 go vdd monitor_point vpw_set=0.25 vnw_set=0.5
 Xmz go vdd monitor_point vpw_set=0 vnw_set=0
 
+* threshold probes for the P/N correction at the flip point, each against its twin at zero bias
+Iprobe_n0 0 probe_n0 200n
+Iprobe_n1 0 probe_n1 200n
+Vprobe_nb probe_nb 0 0
+Xprobe_n0 probe_n0 probe_n0 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+Xprobe_n1 probe_n1 probe_n1 0 probe_nb sky130_fd_pr__nfet_01v8 W=20 L=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+Iprobe_p0 probe_p0 0 200n
+Iprobe_p1 probe_p1 0 200n
+Vprobe_pb vdd probe_pb 0
+Xprobe_p0 probe_p0 probe_p0 vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+Xprobe_p1 probe_p1 probe_p1 vdd probe_pb sky130_fd_pr__pfet_01v8 W=20 L=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
 .control
 set points = ( a0 a1 a2 a3 a4 b0 b1 b3 b4 z )
 set replicas = ( a0 a2 a4 b0 b4 z )
@@ -236,20 +248,44 @@ if tp_z gt 0
 end
 let d0_ns = 1e9*d_z
 
-echo "d0_ns = $&d0_ns"
-echo "tn0_ns = $&tn0_ns"
-echo "tp0_ns = $&tp0_ns"
-echo "sel_n = $&sel_n"
-echo "sel_p = $&sel_p"
-echo "model_err_d = $&model_err_d"
-echo "model_err_g = $&model_err_g"
-echo "flip_found = $&flip_found"
+set d0_ns = "$&d0_ns"
+set tn0_ns = "$&tn0_ns"
+set tp0_ns = "$&tp0_ns"
+set sel_n = "$&sel_n"
+set sel_p = "$&sel_p"
+set model_err_d = "$&model_err_d"
+set model_err_g = "$&model_err_g"
+set flip_found = "$&flip_found"
+set flip_vpw_v = "$&flip_vpw_v"
+set flip_vnw_v = "$&flip_vnw_v"
+set t_bal_ns = "$&t_bal_ns"
+
+* P/N threshold correction that the balance holds at the flip point: the PMOS threshold drop
+* that VNW makes less the NMOS one that VPW makes, on L = 2 um probes at 200 nA
 if flip_found
-  echo "flip_vpw_v = $&flip_vpw_v"
-  echo "flip_vnw_v = $&flip_vnw_v"
-  echo "t_bal_ns = $&t_bal_ns"
+  alter vprobe_nb dc=$flip_vpw_v
+  alter vprobe_pb dc=$flip_vnw_v
+  save v(probe_n0) v(probe_n1) v(probe_p0) v(probe_p1)
+  op
+  let pn_mv = 1000*((v(probe_p1) - v(probe_p0)) - (v(probe_n0) - v(probe_n1)))
+  set pn_mv = "$&pn_mv"
+end
+
+echo "d0_ns = $d0_ns"
+echo "tn0_ns = $tn0_ns"
+echo "tp0_ns = $tp0_ns"
+echo "sel_n = $sel_n"
+echo "sel_p = $sel_p"
+echo "model_err_d = $model_err_d"
+echo "model_err_g = $model_err_g"
+echo "flip_found = $flip_found"
+if $flip_found
+  echo "flip_vpw_v = $flip_vpw_v"
+  echo "flip_vnw_v = $flip_vnw_v"
+  echo "t_bal_ns = $t_bal_ns"
+  echo "pn_mv = $pn_mv"
 else
-  echo "note: no flip point on the replica target inside the well range, so flip_vpw_v, flip_vnw_v and t_bal_ns are not printed"
+  echo "note: no flip point on the replica target inside the well range, so flip_vpw_v, flip_vnw_v, t_bal_ns and pn_mv are not printed"
 end
 .endc
 .end
