@@ -16,8 +16,25 @@ Xvbn_decap imon vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 Xdrvp idrvp idrvp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xdrvn idrvn idrvn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
+* the same at both ends of the supply range, for the supply dependence
+.subckt ref_point VDD IMON_OUT IDRVP_OUT
+Xref VDD 0 IMON_OUT IDRVP_OUT IDRVN krebb_ref
+Xvbn_diode IMON IMON 0 0 sky130_fd_pr__nfet_01v8 W=24.6 L=16.3 as=7.134 ad=7.134 ps=49.78 pd=49.78
+Xvbn_sink1 VDD IMON 0 0 sky130_fd_pr__nfet_01v8 W=24.6 L=16.3 as=7.134 ad=7.134 ps=49.78 pd=49.78
+Xvbn_sink2 VDD IMON 0 0 sky130_fd_pr__nfet_01v8 W=24.6 L=16.3 as=7.134 ad=7.134 ps=49.78 pd=49.78
+Xvbn_decap IMON VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+Xdrvp IDRVP IDRVP 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdrvn IDRVN IDRVN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Vimon IMON_OUT IMON 0
+Vidrvp IDRVP_OUT IDRVP 0
+.ends
+Vlow vdd_low 0 pwl(0 0 10u 1.4)
+Vhigh vdd_high 0 pwl(0 0 10u 1.8)
+Xlow vdd_low imon_low idrvp_low ref_point
+Xhigh vdd_high imon_high idrvp_high ref_point
+
 .control
-save v(vdd) i(vref_supply) i(vimon) i(vidrvp) i(vidrvn)
+save v(vdd) i(vref_supply) i(vimon) i(vidrvp) i(vidrvn) i(v.xlow.vimon) i(v.xlow.vidrvp) i(v.xhigh.vimon) i(v.xhigh.vidrvp)
 tran 10n 30u
 
 * final values, averaged over the last 2 us
@@ -41,27 +58,19 @@ if last gt 0
   let start_us = 1e6*(last - 10u)
 end
 
-set iout_na = "$&iout_na"
-set iout_n_na = "$&iout_n_na"
-set imon_na = "$&imon_na"
-set ref_power_uw = "$&ref_power_uw"
-set start_us = "$&start_us"
-
-* supply dependence from 1.4 to 1.8 V, from a DC sweep
-save i(vidrvp) i(vimon)
-dc vsupply 1.4 1.8 0.4
-let i_low = i(vidrvp)[0]
-let i_high = i(vidrvp)[1]
+* supply dependence from 1.4 to 1.8 V
+meas tran i_low avg i(v.xlow.vidrvp) from=28u to=30u
+meas tran i_high avg i(v.xhigh.vidrvp) from=28u to=30u
+meas tran m_low avg i(v.xlow.vimon) from=28u to=30u
+meas tran m_high avg i(v.xhigh.vimon) from=28u to=30u
 let supply_pct = 100*(i_high - i_low)/(0.5*(i_high + i_low))
-let m_low = i(vimon)[0]
-let m_high = i(vimon)[1]
 let supply_mon_pct = 100*(m_high - m_low)/(0.5*(m_high + m_low))
 
-echo "iout_na = $iout_na"
-echo "iout_n_na = $iout_n_na"
-echo "imon_na = $imon_na"
-echo "ref_power_uw = $ref_power_uw"
-echo "start_us = $start_us"
+echo "iout_na = $&iout_na"
+echo "iout_n_na = $&iout_n_na"
+echo "imon_na = $&imon_na"
+echo "ref_power_uw = $&ref_power_uw"
+echo "start_us = $&start_us"
 echo "supply_pct = $&supply_pct"
 echo "supply_mon_pct = $&supply_mon_pct"
 .endc
