@@ -6,8 +6,8 @@
 * VBP2 sees only the shift that VNW makes.
 * Each reset device is released about 1 ns after its stage's switch closes, so the channel
 * charge of the starving devices is drawn through it. Released at once, the node was kicked
-* 0.6 V below VSS into the reset device's junction on VPW, and at fs the line followed VPW
-* (selectivity 3.8).
+* 0.6 V below VSS into the reset device's junction on VPW, and at fs the line's selectivity
+* fell below 4.
 
 * input stage
 Xinputn fall0 IN VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ minimum
