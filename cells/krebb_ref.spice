@@ -7,7 +7,7 @@
 * low and the core fast to settle after a supply ramp.
 Xcore_diode bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ weak inversion
 Xcore_ratio ratio_drain bias_n core_source VSS sky130_fd_pr__nfet_01v8 W=16 L=2 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ four diodes wide
-Xcore_cascode bias_p core_gate_1 ratio_drain VSS sky130_fd_pr__nfet_01v8 W=16 L=1 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ holds the ratio drain near 0.2 V, against DIBL over supply
+Xcore_cascode bias_p core_gate_1 ratio_drain VSS sky130_fd_pr__nfet_01v8 W=16 L=1 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ holds the ratio drain near 0.1 V at any supply, against DIBL
 Xcore_degen_a core_source bias_r core_degen_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12.7 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ triode, 38 um in three parts for a 65 nA unit
 Xcore_degen_b core_degen_1 bias_r core_degen_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12.7 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ second part
 Xcore_degen_c core_degen_2 bias_r VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12.7 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ third part

@@ -91,7 +91,7 @@ set vbp2_drop_v = "$&vbp2_drop_v"
 
 * balance against supply, second launch at each supply
 alter vmonitor_on dc=1
-tran 1n 1.2u
+tran 0.5n 1.2u
 let g = vector(6)
 let valid = 1
 let n = 0

@@ -112,7 +112,7 @@ set replica_plot = $curplot
 * monitor delays of the second launch
 alter vreplica_on dc=0
 alter vmonitor_on dc=1
-tran 1n 1.2u
+tran 0.5n 0.8u
 let vh = 0.5*v(vdd)[0]
 foreach p $points
   let edge = -1
@@ -237,7 +237,7 @@ if valid and (tn_z gt 0) and (tp_z gt 0)
   let model_err_g = abs(ga[0] + gb[0] - ga[2] - ln(tn_z/tp_z))
 end
 
-* unbiased delays; a line that never arrives prints 10 us
+* unbiased delays; a line that has not arrived 400 ns after its launch prints 10 us
 let tn0_ns = 1e4
 let tp0_ns = 1e4
 if tn_z gt 0
