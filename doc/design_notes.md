@@ -209,3 +209,50 @@ The schematic carried 1 fF of wire load on each starved node, and the extraction
 35 fF. Shortening the first-metal columns of the wide devices cut the P-line's starved nodes by
 about a fifth, but the lines run about 1.5 times slower extracted than on the schematic, so the
 line sizes are set on the extracted core.
+
+## Reference: supply dependence of the ratio device
+
+krebb_ref's output changed 14% from 1.4 to 1.8 V, against the plan's 5%, through drain-induced
+barrier lowering in the ratio device. A cascode on it, with its gate on the lower of the triode's
+gate diodes, brings the change to 1.7 to 2.3% at the corners (ref bench, schematic).
+
+## Reference: overshoot and a slow tail at start-up
+
+With the triode's gate driven by a stack of strong-inversion devices, the triode's drive followed
+the square root of the current, the loop gain sat near 1, and the output overshot to 316 nA in
+the supply ramp and was still 6% high 4 us after it. Two weak-inversion diodes in series now
+drive the gate, and the driver unit is within 2% 1.0 to 2.1 us after the ramp at the corners.
+
+## Monitor lines: the reset device carried the other well
+
+The starving devices' channel charge kicked each starved node past its rail at launch, into the
+junction of the reset device, whose body is on the other well. At fs the P-line's selectivity fell
+to 3.8. Each stage's reset device is now released about 1 ns after the launch edge, through two
+slow inverters, which lifts the P-line's selectivity to about 10 there.
+
+## Monitor bias: a strong-inversion mirror into VBN
+
+A PMOS mirror in strong inversion feeding the VBN diode gave 3.2% sigma of balance error over 30
+samples at tt, and one sample reached 11.9%. In the 0.2 V of overdrive that ss at 1.4 V allows,
+holding its share to 0.25 mV would take about 1,800 um^2 for each PMOS. The reference current now
+enters the VBN diode directly, and the sinks under the VBP diodes are unit copies of the VBN diode,
+401 um^2 each, mirroring in weak inversion. The balance bench then gives 1.19% sigma (30 samples,
+tt, schematic). A first sink ratioed with unequal widths put VBN 20 mV low, so only unit copies are
+used.
+
+## Monitor bias: settling after the supply ramp
+
+Each bias needs about 2 pF of decoupling against the line kicks, and with about 0.27 uA a diode
+the biases settle to 2 mV 4.7 to 6.4 us after VDD at the corners (bias bench, schematic), against
+the plan's 1 us. Settling to 2 mV in 1 us would take under about 3 pF a node including the
+diodes' own gates (half that on the two-diode VBP1 node), and at 1.4 V the VBP2 diode's own
+gate-to-body capacitance, about 1.7 pF to VDD, holds it off during the ramp. Splitting the
+capacitors between the rails was fragile over the corners and was dropped. The loop still settles
+within the specification's 20 us at every corner, and the row stays listed.
+
+## Benches: the monitor grid
+
+A full 25-point grid of core copies for the flip point took 7 GB and over 10 minutes a corner,
+and every `alterparam` parsed the whole deck again. The monitor bench now runs copies on two axes
+and a zero-bias copy, switched by `alter` on enable sources. Its 1 ns time step also placed the
+flip point 5 mV off, so the step is 0.5 ns.
