@@ -62,13 +62,13 @@ $(VENV)/ready: requirements.txt
 
 # Early block figures over the corners (outside CI), recorded in doc/early_figures.md
 early: ctrl layout venv
-	$(PYTHON) tools/early_figures.py --output doc/early_figures.md
+	$(PYTHON) tools/early_figures.py early --output doc/early_figures.md
 
 # Each block's shortest bench at the crossings of tools/crossings.toml (outside CI), recorded in
 # doc/crossings.md; BENCHES="wdrv replica" runs some of them
 BENCHES ?= replica monitor bias ref wdrv
 crossings: ctrl layout venv
-	$(PYTHON) tools/crossings.py --benches $(BENCHES) --output doc/crossings.md
+	$(PYTHON) tools/early_figures.py crossings --benches $(BENCHES) --output doc/crossings.md
 
 # Loop plot from the last `make loop`
 plot: venv
