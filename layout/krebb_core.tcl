@@ -15,14 +15,22 @@ set devices {
   donen        n     0.42  0.15  1      MON_DONE    done_b      VSS
   donep        p     0.84  0.15  1      MON_DONE    done_b      VDD
 
-  n_starve1    n     20    2.94  1      n_fall1     vbn         n_tail1
+  n_starve1    n     28    1.86  1      n_fall1     IBIAS       n_tail1
   n_pulldown1  n     1     0.15  1      n_tail1     go          VSS
-  n_reset1     p     0.42  0.15  1      n_fall1     go          VDD
+  n_hold1a     n     0.42  1     1      n_hold1_b   go          VSS
+  n_hold1b     p     0.42  1     1      n_hold1_b   go          VDD
+  n_hold1c     n     0.42  1     1      n_hold1     n_hold1_b   VSS
+  n_hold1d     p     0.42  1     1      n_hold1     n_hold1_b   VDD
+  n_reset1     p     0.42  0.15  1      n_fall1     n_hold1     VDD
   n_restoren1  n     4     0.5   1      n_rise1     n_fall1     VSS
   n_restorep1  p     1.68  0.5   1      n_rise1     n_fall1     VDD
-  n_starve2    n     20    2.94  1      n_fall2     vbn         n_tail2
+  n_starve2    n     28    1.86  1      n_fall2     IBIAS       n_tail2
   n_pulldown2  n     1     0.15  1      n_tail2     n_rise1     VSS
-  n_reset2     p     0.42  0.15  1      n_fall2     n_rise1     VDD
+  n_hold2a     n     0.42  1     1      n_hold2_b   n_rise1     VSS
+  n_hold2b     p     0.42  1     1      n_hold2_b   n_rise1     VDD
+  n_hold2c     n     0.42  1     1      n_hold2     n_hold2_b   VSS
+  n_hold2d     p     0.42  1     1      n_hold2     n_hold2_b   VDD
+  n_reset2     p     0.42  0.15  1      n_fall2     n_hold2     VDD
   n_restoren2  n     4     0.5   1      nout        n_fall2     VSS
   n_restorep2  p     1.68  0.5   1      nout        n_fall2     VDD
 
@@ -31,15 +39,23 @@ set devices {
   p_starve1a   p     50    2     2      p_rise1     vbp1        p_head1
   p_starve1b   p     50    2     2      p_rise1     vbp2        p_head1
   p_pullup1    p     2     0.15  1      p_head1     p_fall0     VDD
-  p_reset1     n     0.42  0.15  1      p_rise1     p_fall0     VSS
+  p_hold1a     n     0.42  1     1      p_hold1_b   p_fall0     VSS
+  p_hold1b     p     0.42  1     1      p_hold1_b   p_fall0     VDD
+  p_hold1c     n     0.42  1     1      p_hold1     p_hold1_b   VSS
+  p_hold1d     p     0.42  1     1      p_hold1     p_hold1_b   VDD
+  p_reset1     n     0.42  0.15  1      p_rise1     p_hold1     VSS
   p_restorep1  p     4     0.5   1      p_fall1     p_rise1     VDD
-  p_restoren1  n     0.84  0.5   1      p_fall1     p_rise1     VSS
+  p_restoren1  n     0.42  1     1      p_fall1     p_rise1     VSS
   p_starve2a   p     50    2     2      p_rise2     vbp1        p_head2
   p_starve2b   p     50    2     2      p_rise2     vbp2        p_head2
   p_pullup2    p     2     0.15  1      p_head2     p_fall1     VDD
-  p_reset2     n     0.42  0.15  1      p_rise2     p_fall1     VSS
+  p_hold2a     n     0.42  1     1      p_hold2_b   p_fall1     VSS
+  p_hold2b     p     0.42  1     1      p_hold2_b   p_fall1     VDD
+  p_hold2c     n     0.42  1     1      p_hold2     p_hold2_b   VSS
+  p_hold2d     p     0.42  1     1      p_hold2     p_hold2_b   VDD
+  p_reset2     n     0.42  0.15  1      p_rise2     p_hold2     VSS
   p_restorep2  p     4     0.5   1      p_fall2     p_rise2     VDD
-  p_restoren2  n     0.84  0.5   1      p_fall2     p_rise2     VSS
+  p_restoren2  n     0.42  1     1      p_fall2     p_rise2     VSS
   p_outputn    n     0.42  0.15  1      pout        p_fall2     VSS
   p_outputp    p     0.84  0.15  1      pout        p_fall2     VDD
 
@@ -56,26 +72,22 @@ set devices {
   a_pob        p     0.42  0.15  1      MON_NSLOW   a_latch_b   a_latch_a
   a_nob        n     0.42  0.15  1      MON_NSLOW   a_latch_b   VSS
 
-  b_in         n     1     8     2      IBIAS       IBIAS       VSS
-  b_sink_p1    n     1     8     2      vbp1        IBIAS       VSS
-  b_sink_p2    n     1     8     2      vbp2        IBIAS       VSS
-  b_sink_n     n     1     8     2      b_pmirror   IBIAS       VSS
-  b_pdiode     p     2     8     2      b_pmirror   b_pmirror   VDD
-  b_source_n   p     2     8     2      vbn         b_pmirror   VDD
-  b_diode_n    n     20    20    2      vbn         vbn         VSS
-  b_diode_p1a  n     20    20    1      VDD         VDD         b_p1mid
-  b_diode_p1b  n     20    20    1      b_p1mid     b_p1mid     vbp1
-  b_diode_p2   p     40    20    2      vbp2        vbp2        VDD
+  b_diode_n    n     24.6  16.3  2      IBIAS       IBIAS       VSS
+  b_sink_p1    n     24.6  16.3  2      vbp1        IBIAS       VSS
+  b_sink_p2    n     24.6  16.3  2      vbp2        IBIAS       VSS
+  b_diode_p1a  n     32.6  12.3  1      VDD         VDD         b_p1mid
+  b_diode_p1b  n     32.6  12.3  1      b_p1mid     b_p1mid     vbp1
+  b_diode_p2   p     53.9  14.9  3      vbp2        vbp2        VDD
 
   dummy_p      p     25    2     1      VNW         VNW         VNW
-  dummy_n      n     20    2.94  1      VPW         VPW         VPW
+  dummy_n      n     28    1.86  1      VPW         VPW         VPW
 }
 
 # MIM units, W = L = 30 um: top plate, bottom plate, count
 set capacitors {
-  vbn   VDD  4
-  vbp1  VSS  4
-  vbp2  VSS  4
+  IBIAS VDD  1
+  vbp1  VSS  1
+  vbp2  VSS  1
 }
 
 # Row segments, left to right. Each device or copy (NAME:K) shares its guard ring with its
@@ -86,22 +98,22 @@ proc starving {stage} {
   return [list p_starve${stage}a:1 p_starve${stage}b:1 p_starve${stage}b:2 p_starve${stage}a:2]
 }
 set segments [list \
-  left_p   p VNW  [list dummy_p buffer1p buffer2p p_inputp p_pullup1 {*}[starving 1] p_restorep1 n_reset1 n_restorep1 dummy_p] \
-  left_n   n VPW  [list dummy_n beside:buffer1p buffer1n buffer2n p_inputn p_reset1 n_starve1 n_pulldown1 n_restoren1 beside:p_restorep1 p_restoren1 dummy_n] \
+  left_p   p VNW  [list dummy_p buffer1p buffer2p p_inputp p_hold1b p_hold1d p_pullup1 {*}[starving 1] p_restorep1 n_hold1b n_hold1d n_reset1 n_restorep1 dummy_p] \
+  left_n   n VPW  [list dummy_n beside:buffer1p buffer1n buffer2n p_inputn p_hold1a p_hold1c at:p_starve1a:1@0.375 p_reset1 p_restoren1 beside:n_hold1b n_hold1a n_hold1c n_starve1 n_restoren1 n_pulldown1 dummy_n] \
   iso_a    p b_p1mid [list b_diode_p1a] \
-  bias_p   p VDD  [list b_diode_p2:1 b_pdiode:1 b_source_n:1 b_source_n:2 b_pdiode:2 b_diode_p2:2] \
+  bias_p   p VDD  [list b_diode_p2:1 b_diode_p2:2 b_diode_p2:3] \
   iso_b    p vbp1 [list b_diode_p1b] \
-  bias_n   n VSS  [list b_diode_n:1 b_in:1 b_sink_p1:1 b_sink_p2:1 b_sink_n:1 b_sink_n:2 b_sink_p2:2 b_sink_p1:2 b_in:2 b_diode_n:2] \
-  right_p  p VNW  [list dummy_p p_pullup2 {*}[starving 2] p_restorep2 p_outputp n_reset2 n_restorep2 a_pa a_pfa a_poa a_pob a_pfb a_pb norpa norpb donep dummy_p] \
-  right_n  n VPW  [list dummy_n n_starve2 n_pulldown2 n_restoren2 beside:p_restorep2 p_reset2 p_restoren2 p_outputn a_na a_nfa a_noa a_nob a_nfb a_nb nora norb donen dummy_n] \
+  bias_n   n VSS  [list b_sink_p1:1 b_sink_p2:1 b_diode_n:1 b_diode_n:2 b_sink_p2:2 b_sink_p1:2] \
+  right_p  p VNW  [list dummy_p p_hold2b p_hold2d p_pullup2 {*}[starving 2] p_restorep2 p_outputp n_hold2b n_hold2d n_reset2 n_restorep2 gap:3.29 a_pb a_pfb a_pob a_poa a_pfa a_pa norpa norpb donep dummy_p] \
+  right_n  n VPW  [list dummy_n beside:p_hold2b p_hold2a p_hold2c at:p_starve2a:1@0.375 p_reset2 p_restoren2 beside:p_outputp p_outputn beside:n_hold2b n_hold2a n_hold2c n_starve2 n_restoren2 n_pulldown2 beside:a_pb a_nb a_nfb a_nob a_noa a_nfa a_na nora norb donen dummy_n] \
 ]
 
 # Channel tracks, top to bottom. Nets on one track must not overlap in x.
 set tracks {
-  {VDD} {VNW} {p_head1 b_pmirror p_head2} {p_rise1 b_p1mid p_rise2} {p_fall0 IBIAS p_fall2}
-  {p_fall1} {n_rise1} {vbp2} {vbp1} {vbn} {go pout} {n_fall1 nout} {n_tail1 n_fall2}
-  {go_b n_tail2} {MON_GO a_latch_a} {a_latch_b} {a_stack_a done_stack} {a_stack_b done_b}
-  {nfirst} {MON_NSLOW} {MON_DONE} {VPW} {VSS}
+  {VDD} {vbp2} {vbp1} {VNW} {p_rise1 p_rise2 MON_DONE} {p_head1 b_p1mid p_head2 done_stack}
+  {p_fall0 n_hold1 p_hold2 n_hold2 a_latch_a} {p_hold1_b n_hold1_b p_hold2_b n_hold2_b a_latch_b}
+  {MON_GO p_hold1 p_fall1 p_fall2 nfirst} {go_b n_rise1 a_stack_b a_stack_a} {go nout done_b}
+  {pout MON_NSLOW} {n_tail1 n_tail2} {n_fall1 n_fall2} {VPW} {IBIAS} {VSS}
 }
 set wide_nets {VDD VSS}
 set ports {MON_GO MON_NSLOW MON_DONE IBIAS VDD VSS VPW VNW}
@@ -165,9 +177,9 @@ proc track_reach {net x} {
 
 # Device cells
 set made [dict create]
-proc make_device {model w l row height} {
+proc make_device {model w l row height sides_tapped} {
   global made
-  set key [list $model $w $l $row $height]
+  set key [list $model $w $l $row $height $sides_tapped]
   if {[dict exists $made $key]} { return [dict get $made $key] }
   if {$model eq "n"} {
     set generator sky130::sky130_fd_pr__nfet_01v8
@@ -189,7 +201,7 @@ proc make_device {model w l row height} {
   set coverage 100
   if {$w >= 5} { set coverage [string map {p +20 n -20} $row] }
   set cell [magic::gencell_makecell $generator w $w l $l nf 1 m 1 guard 1 \
-      {*}$sides viagl 0 viagr 0 viasrc $coverage viadrn $coverage \
+      {*}$sides glc $sides_tapped grc $sides_tapped viagl 0 viagr 0 viasrc $coverage viadrn $coverage \
       set_x_to_guard $side set_y_to_guard $ring_y]
   load $cell
   box values -1000000 -1000000 1000000 1000000
@@ -239,16 +251,23 @@ drc off
 
 # Placement and device wiring
 proc place_segment {name row body entries x0} {
-  global table track_of channel_bottom segment_box rails owner centres short_pitch
-  set height 0
+  global table track_of channel_bottom segment_box rails rings owner centres short_pitch env
+  set heights {}
   foreach entry $entries {
-    if {[string match gap:* $entry] || [string match beside:* $entry]} continue
+    if {[regexp {^(gap|beside|at):} $entry]} continue
     lassign [dict get $table [lindex [split $entry :] 0]] model w l copies
-    set height [expr {max($height, [device_height $model [expr {double($w) / $copies}]])}]
+    lappend heights [device_height $model [expr {double($w) / $copies}]]
   }
+  set height [tcl::mathfunc::max {*}$heights]
+  # Side contacts of two rings of unequal height would clash where they meet, so only rows
+  # of one height get them; the others are tapped along their top and bottom.
+  set sides_tapped [expr {[tcl::mathfunc::min {*}$heights] == $height}]
   set height [expr {ceil($height * 100.0) / 100.0}]
   if {$row eq "p"} { set yc [expr {$height / 2.0}] } else { set yc [expr {$channel_bottom - $height / 2.0}] }
   set x $x0
+  set last_end ""
+  set last_height ""
+  set outline {}
   set anchor ""
   foreach entry $entries {
     if {[string match gap:* $entry]} {
@@ -256,29 +275,44 @@ proc place_segment {name row body entries x0} {
       continue
     }
     if {[string match beside:* $entry]} {
-      set anchor [lindex [split $entry :] 1]
+      set anchor [list [string range $entry 7 end] [expr {$short_pitch / 2.0}]]
+      continue
+    }
+    if {[string match at:* $entry]} {
+      set anchor [split [string range $entry 3 end] @]
       continue
     }
     set device [lindex [split $entry :] 0]
     set owner $entry
     lassign [dict get $table $device] model w l copies drain gate source
-    set info [make_device $model [expr {double($w) / $copies}] $l $row $height]
+    # Each ring is as tall as its own device and sits on the channel edge of the row, so that
+    # a small device beside a wide one keeps its drops short
+    set w_copy [expr {double($w) / $copies}]
+    set device_height [expr {ceil([device_height $model $w_copy] * 100.0) / 100.0}]
+    set info [make_device $model $w_copy $l $row $device_height $sides_tapped]
     if {$anchor ne ""} {
-      set wanted [expr {[dict get $centres $anchor] + $short_pitch / 2.0 - [dict get $info width] / 2.0}]
-      if {$wanted < $x - 0.001} { error "$entry cannot sit beside $anchor" }
-      # Two rings closer than the tap spacing are joined into one tap
-      if {$wanted - $x > 0.001 && $wanted - $x < 1.0} {
-        set bottom [expr {$yc - $height / 2.0 - 0.085}]
-        set top [expr {$yc + $height / 2.0 + 0.085}]
-        rect [expr {$row eq "p" ? "nsd" : "psd"}] $x $bottom $wanted $top
-      }
+      lassign $anchor anchor_name offset
+      set wanted [expr {[dict get $centres $anchor_name] + $offset - [dict get $info width] / 2.0}]
+      if {$wanted < $x - 0.001} { error "$entry cannot sit at $anchor_name" }
       set x $wanted
       set anchor ""
     }
+    # Two rings closer than the tap spacing are joined into one tap, and their contacts
+    # need at least half a micron between them
+    if {$last_end ne "" && $x - $last_end > 0.001 && $x - $last_end < 0.5} { error "$entry is [format %.3f [expr {$x - $last_end}]] um from its neighbour" }
+    if {$last_end ne "" && $x - $last_end > 0.001 && $x - $last_end < 1.0} {
+      set joined [expr {min($last_height, $device_height) + 0.085}]
+      if {$row eq "p"} { set bottom -0.085; set top $joined } else {
+        set bottom [expr {$channel_bottom - $joined}]; set top [expr {$channel_bottom + 0.085}]
+      }
+      rect [expr {$model eq "p" ? "nsd" : "psd"}] $last_end $bottom $x $top
+    }
+    if {$row eq "p"} { set yc [expr {$device_height / 2.0}] } else { set yc [expr {$channel_bottom - $device_height / 2.0}] }
     set cx [grid [expr {$x + [dict get $info width] / 2.0}]]
     box position 0 0
     getcell [dict get $info cell] child 0 0 parent ${cx}um ${yc}um
     dict set centres $entry $cx
+    if {[info exists env(KREBB_DEBUG)]} { puts "place $name $entry $cx" }
     lassign [dict get $info gate] gx1 gy1 gx2 gy2
     set drain_x [expr {$cx + $gx1 - 0.145}]
     set source_x [expr {$cx + $gx2 + 0.145}]
@@ -302,10 +336,16 @@ proc place_segment {name row body entries x0} {
       rect m1 [expr {$gate_x - 0.1}] [expr {$contact - 0.115}] [expr {$cx + ($gx1 + $gx2) / 2.0}] [expr {$contact + 0.115}] $gate
     }
     drop m1 $gate_x $contact [lindex [dict get $track_of $gate] 0] $gate 0.2
+    set outer [expr {$row eq "p" ? $device_height : $channel_bottom - $device_height}]
+    lappend outline [list $x [expr {$x + [dict get $info width]}] $outer]
     set x [expr {$x + [dict get $info width]}]
+    set last_end $x
+    set last_height $device_height
   }
   set owner ""
+  if {$row eq "p"} { set yc [expr {$height / 2.0}] } else { set yc [expr {$channel_bottom - $height / 2.0}] }
   set rail [expr {$row eq "p" ? $yc + $height / 2.0 : $yc - $height / 2.0}]
+  dict set rings $name $outline
   dict set segment_box $name [list $x0 [expr {$yc - $height / 2.0}] $x [expr {$yc + $height / 2.0}]]
   dict set rails $name [list $body $x0 $x $rail $row]
   return $x
@@ -319,7 +359,7 @@ proc segment_width {entries} {
       set width [expr {$width + [lindex [split $entry :] 1]}]
       continue
     }
-    if {[string match beside:* $entry]} continue
+    if {[regexp {^(beside|at):} $entry]} continue
     lassign [dict get $table [lindex [split $entry :] 0]] model w l copies
     set width [expr {$width + $l + 0.58 + 2 * [side_of $l]}]
   }
@@ -328,6 +368,7 @@ proc segment_width {entries} {
 
 set segment_box [dict create]
 set rails [dict create]
+set rings [dict create]
 set centres [dict create]
 foreach {name row body entries} $segments { dict set segment_entries $name [list $row $body $entries] }
 proc place {name x0} {
@@ -357,12 +398,28 @@ set hole_right [expr {$bias_left + $bias_width + $hole_margin}]
 set right_start [expr {$hole_right + $segment_gap}]
 set right_end [expr {max([place right_p $right_start], [place right_n $right_start])}]
 
-# Body rails: a strap along each row's outer ring side, and a drop to the body's track
-# at the end of the segment that faces the hole.
+# Body rails: a strap that follows the outer side of the rings, stepping along a shared
+# ring side where two heights meet and across a gap at the lower ring's height, and a drop
+# to the body's track at the end of the segment that faces the hole
 foreach {name rail} $rails {
   lassign $rail net x1 x2 y row
   set link [expr {$name in {left_p left_n iso_a} ? $x2 + 0.6 : $x1 - 0.6}]
-  rect m1 [expr {min($x1, $link) - 0.15}] [expr {$y - 0.115}] [expr {max($x2, $link) + 0.15}] [expr {$y + 0.115}] $net
+  set previous ""
+  foreach ring [dict get $rings $name] {
+    lassign $ring left right outer
+    rect m1 [expr {$left - 0.15}] [expr {$outer - 0.115}] [expr {$right + 0.15}] [expr {$outer + 0.115}] $net
+    if {$previous ne ""} {
+      lassign $previous last_left last_right last_outer
+      set inner [expr {$row eq "p" ? min($outer, $last_outer) : max($outer, $last_outer)}]
+      rect m1 [expr {$last_right - 0.115}] [expr {$inner - 0.115}] [expr {$left + 0.115}] [expr {$inner + 0.115}] $net
+      foreach {step_x step_y} [list $last_right $last_outer $left $outer] {
+        rect m1 [expr {$step_x - 0.115}] [expr {min($inner, $step_y) - 0.115}] [expr {$step_x + 0.115}] [expr {max($inner, $step_y) + 0.115}] $net
+      }
+    }
+    set previous $ring
+  }
+  rect m1 [expr {min($x1, $link) - 0.15}] [expr {$y - 0.115}] [expr {max($x1, $link) + 0.15}] [expr {$y + 0.115}] $net
+  rect m1 [expr {min($x2, $link) - 0.15}] [expr {$y - 0.115}] [expr {max($x2, $link) + 0.15}] [expr {$y + 0.115}] $net
   drop m1 $link $y [lindex [dict get $track_of $net] 0] $net 0.3
 }
 
@@ -426,7 +483,7 @@ ring_tie [expr {$hx1 - 0.3}] $x2 $y
 lassign [dict get $rails right_p] net x1 x2 y
 ring_tie [expr {$hx2 + 0.3}] $x1 $y
 
-# MIM banks of six units above and below the channel, each over a device row
+# MIM units in one row over the bias group's upper row
 set units {}
 foreach {top_net bottom_net count} $capacitors {
   for {set i 0} {$i < $count} {incr i} { lappend units [list $top_net $bottom_net] }
@@ -434,28 +491,18 @@ foreach {top_net bottom_net count} $capacitors {
 set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
 load krebb_core
 set cap_pitch 33.0
-set per_bank [expr {[llength $units] / 2}]
-set bank_width [expr {$per_bank * $cap_pitch}]
-set cap_left [expr {($ox1 + $ox2 - $bank_width) / 2.0 + $cap_pitch / 2.0}]
+set bank_width [expr {[llength $units] * $cap_pitch}]
+set cap_left [expr {($hx1 + $hx2 - $bank_width) / 2.0 + $cap_pitch / 2.0}]
 set index 0
 foreach unit $units {
   lassign $unit top_net bottom_net
-  set column [expr {$index % $per_bank}]
-  set cx [grid [expr {$cap_left + $column * $cap_pitch}]]
-  if {$index < $per_bank} {
-    set cy [grid 16.0]
-    set edge [expr {$cy - 15.2}]
-  } else {
-    set cy [grid [expr {$channel_bottom - 16.0}]]
-    set edge [expr {$cy + 15.2}]
-  }
+  set cx [grid [expr {$cap_left + $index * $cap_pitch}]]
+  set cy [grid 16.0]
+  set plate_y [expr {$cy - 15.2 + 2.0}]
   box position 0 0
   getcell $cap_cell child 0 0 parent ${cx}um ${cy}um
-  set plate_x [expr {$index < $per_bank ? $cx - 10.0 : $cx + 5.0}]
-  set plate_y [expr {$index < $per_bank ? $edge + 2.0 : $edge - 2.0}]
-  drop m4 $plate_x $plate_y [lindex [dict get $track_of $top_net] 0] $top_net 1.0
-  set return_x [expr {$cx + 15.67}]
-  drop m4 $return_x $plate_y [lindex [dict get $track_of $bottom_net] 0] $bottom_net 0.48
+  drop m4 [expr {$cx - 10.0}] $plate_y [lindex [dict get $track_of $top_net] 0] $top_net 1.0
+  drop m4 [expr {$cx + 15.67}] $plate_y [lindex [dict get $track_of $bottom_net] 0] $bottom_net 0.48
   incr index
 }
 
@@ -474,6 +521,7 @@ set padded [expr {$difference > 0 ? "pout" : "nout"}]
 lassign [dict get $spans $padded] x1 x2
 dict set spans $padded [list [expr {$x1 - abs($difference)}] $x2]
 puts "arbiter inputs: nout [format %.2f [span_length nout]] um, pout [format %.2f [span_length pout]] um"
+if {[info exists env(KREBB_DEBUG)]} { foreach {net span} $spans { puts "span $net [format %.2f [lindex $span 0]] [format %.2f [lindex $span 1]]" } }
 
 foreach {net span} $spans {
   lassign $span x1 x2
@@ -523,6 +571,7 @@ for {set i 0} {$i < $count} {incr i} {
   }
 }
 
+if {[info exists env(KREBB_DEBUG)]} { foreach shape $shapes { if {[lindex $shape 5] in {n_fall1 p_rise1}} { puts "shape $shape" } } }
 select top cell
 set bbox [lmap value [box values] { expr {$value / 200.0} }]
 puts "krebb_core: [format %.1f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]] x [format %.1f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]] um, $conflicts conflicts"
