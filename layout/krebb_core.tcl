@@ -1,86 +1,87 @@
 # krebb_core layout on the kit's device generators, written to build/layout/krebb_core.gds
 
 # Device sizes from cells/krebb_*.spice, in um. A device of several copies is drawn as that many
-# parallel single-finger devices of W/copies each.
-# name         model W     L     copies drain       gate        source
+# parallel devices of W/copies each, and each copy has one or two fingers. Two fingers share
+# their drain, which halves the junction and the contact column of a starved node.
+# name         model W     L     copies fingers drain       gate        source
 set devices {
-  buffer1n     n     0.42  0.15  1      go_b        MON_GO      VSS
-  buffer1p     p     0.84  0.15  1      go_b        MON_GO      VDD
-  buffer2n     n     1     0.15  1      go          go_b        VSS
-  buffer2p     p     2     0.15  1      go          go_b        VDD
-  nora         n     0.42  0.15  1      done_b      nfirst      VSS
-  norb         n     0.42  0.15  1      done_b      MON_NSLOW   VSS
-  norpa        p     0.84  0.15  1      done_stack  nfirst      VDD
-  norpb        p     0.84  0.15  1      done_b      MON_NSLOW   done_stack
-  donen        n     0.42  0.15  1      MON_DONE    done_b      VSS
-  donep        p     0.84  0.15  1      MON_DONE    done_b      VDD
+  buffer1n     n     0.42  0.15  1      1      go_b        MON_GO      VSS
+  buffer1p     p     0.84  0.15  1      1      go_b        MON_GO      VDD
+  buffer2n     n     1     0.15  1      1      go          go_b        VSS
+  buffer2p     p     2     0.15  1      1      go          go_b        VDD
+  nora         n     0.42  0.15  1      1      done_b      nfirst      VSS
+  norb         n     0.42  0.15  1      1      done_b      MON_NSLOW   VSS
+  norpa        p     0.84  0.15  1      1      done_stack  nfirst      VDD
+  norpb        p     0.84  0.15  1      1      done_b      MON_NSLOW   done_stack
+  donen        n     0.42  0.15  1      1      MON_DONE    done_b      VSS
+  donep        p     0.84  0.15  1      1      MON_DONE    done_b      VDD
 
-  n_starve1    n     28    1.86  1      n_fall1     IBIAS       n_tail1
-  n_pulldown1  n     1     0.15  1      n_tail1     go          VSS
-  n_hold1a     n     0.42  1     1      n_hold1_b   go          VSS
-  n_hold1b     p     0.42  1     1      n_hold1_b   go          VDD
-  n_hold1c     n     0.42  1     1      n_hold1     n_hold1_b   VSS
-  n_hold1d     p     0.42  1     1      n_hold1     n_hold1_b   VDD
-  n_reset1     p     0.42  0.15  1      n_fall1     n_hold1     VDD
-  n_restoren1  n     4     0.5   1      n_rise1     n_fall1     VSS
-  n_restorep1  p     1.68  0.5   1      n_rise1     n_fall1     VDD
-  n_starve2    n     28    1.86  1      n_fall2     IBIAS       n_tail2
-  n_pulldown2  n     1     0.15  1      n_tail2     n_rise1     VSS
-  n_hold2a     n     0.42  1     1      n_hold2_b   n_rise1     VSS
-  n_hold2b     p     0.42  1     1      n_hold2_b   n_rise1     VDD
-  n_hold2c     n     0.42  1     1      n_hold2     n_hold2_b   VSS
-  n_hold2d     p     0.42  1     1      n_hold2     n_hold2_b   VDD
-  n_reset2     p     0.42  0.15  1      n_fall2     n_hold2     VDD
-  n_restoren2  n     4     0.5   1      nout        n_fall2     VSS
-  n_restorep2  p     1.68  0.5   1      nout        n_fall2     VDD
+  n_starve1    n     28    1.86  1      2      n_fall1     IBIAS       n_tail1
+  n_pulldown1  n     1     0.15  1      1      n_tail1     go          VSS
+  n_hold1a     n     0.42  1     1      1      n_hold1_b   go          VSS
+  n_hold1b     p     0.42  1     1      1      n_hold1_b   go          VDD
+  n_hold1c     n     0.42  1     1      1      n_hold1     n_hold1_b   VSS
+  n_hold1d     p     0.42  1     1      1      n_hold1     n_hold1_b   VDD
+  n_reset1     p     0.42  0.15  1      1      n_fall1     n_hold1     VDD
+  n_restoren1  n     4     0.5   1      1      n_rise1     n_fall1     VSS
+  n_restorep1  p     1.68  0.5   1      1      n_rise1     n_fall1     VDD
+  n_starve2    n     28    1.86  1      2      n_fall2     IBIAS       n_tail2
+  n_pulldown2  n     1     0.15  1      1      n_tail2     n_rise1     VSS
+  n_hold2a     n     0.42  1     1      1      n_hold2_b   n_rise1     VSS
+  n_hold2b     p     0.42  1     1      1      n_hold2_b   n_rise1     VDD
+  n_hold2c     n     0.42  1     1      1      n_hold2     n_hold2_b   VSS
+  n_hold2d     p     0.42  1     1      1      n_hold2     n_hold2_b   VDD
+  n_reset2     p     0.42  0.15  1      1      n_fall2     n_hold2     VDD
+  n_restoren2  n     4     0.5   1      1      nout        n_fall2     VSS
+  n_restorep2  p     1.68  0.5   1      1      nout        n_fall2     VDD
 
-  p_inputn     n     0.42  0.15  1      p_fall0     go          VSS
-  p_inputp     p     0.84  0.15  1      p_fall0     go          VDD
-  p_starve1a   p     50    2     2      p_rise1     vbp1        p_head1
-  p_starve1b   p     50    2     2      p_rise1     vbp2        p_head1
-  p_pullup1    p     2     0.15  1      p_head1     p_fall0     VDD
-  p_hold1a     n     0.42  1     1      p_hold1_b   p_fall0     VSS
-  p_hold1b     p     0.42  1     1      p_hold1_b   p_fall0     VDD
-  p_hold1c     n     0.42  1     1      p_hold1     p_hold1_b   VSS
-  p_hold1d     p     0.42  1     1      p_hold1     p_hold1_b   VDD
-  p_reset1     n     0.42  0.15  1      p_rise1     p_hold1     VSS
-  p_restorep1  p     4     0.5   1      p_fall1     p_rise1     VDD
-  p_restoren1  n     0.42  1     1      p_fall1     p_rise1     VSS
-  p_starve2a   p     50    2     2      p_rise2     vbp1        p_head2
-  p_starve2b   p     50    2     2      p_rise2     vbp2        p_head2
-  p_pullup2    p     2     0.15  1      p_head2     p_fall1     VDD
-  p_hold2a     n     0.42  1     1      p_hold2_b   p_fall1     VSS
-  p_hold2b     p     0.42  1     1      p_hold2_b   p_fall1     VDD
-  p_hold2c     n     0.42  1     1      p_hold2     p_hold2_b   VSS
-  p_hold2d     p     0.42  1     1      p_hold2     p_hold2_b   VDD
-  p_reset2     n     0.42  0.15  1      p_rise2     p_hold2     VSS
-  p_restorep2  p     4     0.5   1      p_fall2     p_rise2     VDD
-  p_restoren2  n     0.42  1     1      p_fall2     p_rise2     VSS
-  p_outputn    n     0.42  0.15  1      pout        p_fall2     VSS
-  p_outputp    p     0.84  0.15  1      pout        p_fall2     VDD
+  p_inputn     n     0.42  0.15  1      1      p_fall0     go          VSS
+  p_inputp     p     0.84  0.15  1      1      p_fall0     go          VDD
+  p_starve1a   p     50    2     2      2      p_rise1     vbp1        p_head1
+  p_starve1b   p     50    2     2      2      p_rise1     vbp2        p_head1
+  p_pullup1    p     2     0.15  1      1      p_head1     p_fall0     VDD
+  p_hold1a     n     0.42  1     1      1      p_hold1_b   p_fall0     VSS
+  p_hold1b     p     0.42  1     1      1      p_hold1_b   p_fall0     VDD
+  p_hold1c     n     0.42  1     1      1      p_hold1     p_hold1_b   VSS
+  p_hold1d     p     0.42  1     1      1      p_hold1     p_hold1_b   VDD
+  p_reset1     n     0.42  0.15  1      1      p_rise1     p_hold1     VSS
+  p_restorep1  p     4     0.5   1      1      p_fall1     p_rise1     VDD
+  p_restoren1  n     0.42  1     1      1      p_fall1     p_rise1     VSS
+  p_starve2a   p     50    2     2      2      p_rise2     vbp1        p_head2
+  p_starve2b   p     50    2     2      2      p_rise2     vbp2        p_head2
+  p_pullup2    p     2     0.15  1      1      p_head2     p_fall1     VDD
+  p_hold2a     n     0.42  1     1      1      p_hold2_b   p_fall1     VSS
+  p_hold2b     p     0.42  1     1      1      p_hold2_b   p_fall1     VDD
+  p_hold2c     n     0.42  1     1      1      p_hold2     p_hold2_b   VSS
+  p_hold2d     p     0.42  1     1      1      p_hold2     p_hold2_b   VDD
+  p_reset2     n     0.42  0.15  1      1      p_rise2     p_hold2     VSS
+  p_restorep2  p     4     0.5   1      1      p_fall2     p_rise2     VDD
+  p_restoren2  n     0.42  1     1      1      p_fall2     p_rise2     VSS
+  p_outputn    n     0.42  0.15  1      1      pout        p_fall2     VSS
+  p_outputp    p     0.84  0.15  1      1      pout        p_fall2     VDD
 
-  a_pa         p     0.42  1     1      a_latch_a   nout        VDD
-  a_na         n     2     1     1      a_latch_a   nout        a_stack_a
-  a_pfa        p     1     0.15  1      a_latch_a   a_latch_b   VDD
-  a_nfa        n     1     0.3   1      a_stack_a   a_latch_b   VSS
-  a_pb         p     0.42  1     1      a_latch_b   pout        VDD
-  a_nb         n     2     1     1      a_latch_b   pout        a_stack_b
-  a_pfb        p     1     0.15  1      a_latch_b   a_latch_a   VDD
-  a_nfb        n     1     0.3   1      a_stack_b   a_latch_a   VSS
-  a_poa        p     0.42  0.15  1      nfirst      a_latch_a   a_latch_b
-  a_noa        n     0.42  0.15  1      nfirst      a_latch_a   VSS
-  a_pob        p     0.42  0.15  1      MON_NSLOW   a_latch_b   a_latch_a
-  a_nob        n     0.42  0.15  1      MON_NSLOW   a_latch_b   VSS
+  a_pa         p     0.42  1     1      1      a_latch_a   nout        VDD
+  a_na         n     2     1     1      1      a_latch_a   nout        a_stack_a
+  a_pfa        p     1     0.15  1      1      a_latch_a   a_latch_b   VDD
+  a_nfa        n     1     0.3   1      1      a_stack_a   a_latch_b   VSS
+  a_pb         p     0.42  1     1      1      a_latch_b   pout        VDD
+  a_nb         n     2     1     1      1      a_latch_b   pout        a_stack_b
+  a_pfb        p     1     0.15  1      1      a_latch_b   a_latch_a   VDD
+  a_nfb        n     1     0.3   1      1      a_stack_b   a_latch_a   VSS
+  a_poa        p     0.42  0.15  1      1      nfirst      a_latch_a   a_latch_b
+  a_noa        n     0.42  0.15  1      1      nfirst      a_latch_a   VSS
+  a_pob        p     0.42  0.15  1      1      MON_NSLOW   a_latch_b   a_latch_a
+  a_nob        n     0.42  0.15  1      1      MON_NSLOW   a_latch_b   VSS
 
-  b_diode_n    n     24.6  16.3  2      IBIAS       IBIAS       VSS
-  b_sink_p1    n     24.6  16.3  2      vbp1        IBIAS       VSS
-  b_sink_p2    n     24.6  16.3  2      vbp2        IBIAS       VSS
-  b_diode_p1a  n     32.6  12.3  1      VDD         VDD         b_p1mid
-  b_diode_p1b  n     32.6  12.3  1      b_p1mid     b_p1mid     vbp1
-  b_diode_p2   p     53.9  14.9  3      vbp2        vbp2        VDD
+  b_diode_n    n     24.6  16.3  2      1      IBIAS       IBIAS       VSS
+  b_sink_p1    n     24.6  16.3  2      1      vbp1        IBIAS       VSS
+  b_sink_p2    n     24.6  16.3  2      1      vbp2        IBIAS       VSS
+  b_diode_p1a  n     32.6  12.3  1      1      VDD         VDD         b_p1mid
+  b_diode_p1b  n     32.6  12.3  1      1      b_p1mid     b_p1mid     vbp1
+  b_diode_p2   p     53.9  14.9  3      1      vbp2        vbp2        VDD
 
-  dummy_p      p     25    2     1      VNW         VNW         VNW
-  dummy_n      n     28    1.86  1      VPW         VPW         VPW
+  dummy_p      p     25    2     1      2      VNW         VNW         VNW
+  dummy_n      n     28    1.86  1      2      VPW         VPW         VPW
 }
 
 # MIM units, W = L = 30 um: top plate, bottom plate, count
@@ -91,29 +92,37 @@ set capacitors {
 }
 
 # Row segments, left to right. Each device or copy (NAME:K) shares its guard ring with its
-# neighbour. gap:W leaves W um free, and beside:NAME sets the next device half a short pitch
-# right of NAME in the row above, so that the drops of the two rows interleave. The P-line
-# starving devices run VBP1, VBP2, VBP2, VBP1 in each stage so that both see the same gradient.
+# neighbour. gap:W leaves W um free, beside:NAME sets the next device half a short pitch right
+# of NAME in the row above, so that the drops of the two rows interleave, and at:NAME@DX sets
+# its centre DX um right of the centre of NAME. The P-line starving devices run VBP1, VBP2,
+# VBP2, VBP1 in each stage so that both see the same gradient.
+# The N-line stages are set under their reset and restoring PMOS, and the P-line reset and
+# restoring NMOS under the starving devices, with each drop of a starved node either on a
+# starving drain column or well clear of the source columns, so that the starved nodes need
+# only a few microns of track.
 proc starving {stage} {
   return [list p_starve${stage}a:1 p_starve${stage}b:1 p_starve${stage}b:2 p_starve${stage}a:2]
 }
 set segments [list \
-  left_p   p VNW  [list dummy_p buffer1p buffer2p p_inputp p_hold1b p_hold1d p_pullup1 {*}[starving 1] p_restorep1 n_hold1b n_hold1d n_reset1 n_restorep1 dummy_p] \
-  left_n   n VPW  [list dummy_n beside:buffer1p buffer1n buffer2n p_inputn p_hold1a p_hold1c at:p_starve1a:1@0.375 p_reset1 p_restoren1 beside:n_hold1b n_hold1a n_hold1c n_starve1 n_restoren1 n_pulldown1 dummy_n] \
+  left_p   p VNW  [list dummy_p buffer1p buffer2p p_inputp p_hold1b p_hold1d p_pullup1 {*}[starving 1] p_restorep1 n_hold1b n_hold1d gap:1.45 n_restorep1 n_reset1 dummy_p] \
+  left_n   n VPW  [list dummy_n beside:buffer1p buffer1n buffer2n p_inputn p_hold1a p_hold1c at:p_starve1a:1@0.22 p_reset1 at:p_starve1b:1@0 p_restoren1 at:n_hold1b@-1.45 n_hold1a n_hold1c n_pulldown1 at:n_restorep1@0 n_restoren1 n_starve1 dummy_n] \
   iso_a    p b_p1mid [list b_diode_p1a] \
   bias_p   p VDD  [list b_diode_p2:1 b_diode_p2:2 b_diode_p2:3] \
   iso_b    p vbp1 [list b_diode_p1b] \
   bias_n   n VSS  [list b_sink_p1:1 b_sink_p2:1 b_diode_n:1 b_diode_n:2 b_sink_p2:2 b_sink_p1:2] \
-  right_p  p VNW  [list dummy_p p_hold2b p_hold2d p_pullup2 {*}[starving 2] p_restorep2 p_outputp n_hold2b n_hold2d n_reset2 n_restorep2 gap:3.29 a_pb a_pfb a_pob a_poa a_pfa a_pa norpa norpb donep dummy_p] \
-  right_n  n VPW  [list dummy_n beside:p_hold2b p_hold2a p_hold2c at:p_starve2a:1@0.375 p_reset2 p_restoren2 beside:p_outputp p_outputn beside:n_hold2b n_hold2a n_hold2c n_starve2 n_restoren2 n_pulldown2 beside:a_pb a_nb a_nfb a_nob a_noa a_nfa a_na nora norb donen dummy_n] \
+  right_p  p VNW  [list dummy_p p_hold2b p_hold2d p_pullup2 {*}[starving 2] p_restorep2 p_outputp n_hold2b n_hold2d gap:1.45 n_restorep2 n_reset2 gap:1.09 a_pb a_pfb a_pob a_poa a_pfa a_pa norpa norpb donep dummy_p] \
+  right_n  n VPW  [list dummy_n beside:p_hold2b p_hold2a p_hold2c at:p_starve2a:1@0.22 p_reset2 at:p_starve2b:1@0 p_restoren2 at:p_outputp@-1.45 p_outputn n_hold2a n_hold2c n_pulldown2 at:n_restorep2@0 n_restoren2 n_starve2 beside:a_pb a_nb a_nfb a_nob a_noa a_nfa a_na nora norb donen dummy_n] \
 ]
 
-# Channel tracks, top to bottom. Nets on one track must not overlap in x.
+# Channel tracks, top to bottom. Nets on one track must not overlap in x. Every starved node
+# sits between a quiet track and its own stage's head or tail, the bias nets sit between
+# supplies, and VPW runs between the two lines' long stage-to-stage nets, p_fall1 and n_rise1,
+# which coupled by 5 fF across two free tracks without it.
 set tracks {
   {VDD} {vbp2} {vbp1} {VNW} {p_rise1 p_rise2 MON_DONE} {p_head1 b_p1mid p_head2 done_stack}
-  {p_fall0 n_hold1 p_hold2 n_hold2 a_latch_a} {p_hold1_b n_hold1_b p_hold2_b n_hold2_b a_latch_b}
-  {MON_GO p_hold1 p_fall1 p_fall2 nfirst} {go_b n_rise1 a_stack_b a_stack_a} {go nout done_b}
-  {pout MON_NSLOW} {n_tail1 n_tail2} {n_fall1 n_fall2} {VPW} {IBIAS} {VSS}
+  {p_fall0 n_hold1 p_hold2 p_fall2 n_hold2 a_latch_a} {p_hold1_b p_fall1 n_hold2_b a_latch_b}
+  {MON_GO p_hold1 n_hold1_b p_hold2_b pout nfirst} {VPW} {go_b MON_NSLOW} {go n_rise1 a_stack_b a_stack_a}
+  {nout done_b} {n_tail1 n_tail2} {n_fall1 n_fall2} {VSS} {IBIAS}
 }
 set wide_nets {VDD VSS}
 set ports {MON_GO MON_NSLOW MON_DONE IBIAS VDD VSS VPW VNW}
@@ -122,7 +131,7 @@ set ports {MON_GO MON_NSLOW MON_DONE IBIAS VDD VSS VPW VNW}
 set pitch 0.7
 set track_width 0.34
 set power_width 1.2
-set channel_margin 1.5
+set channel_margin 0.5
 set hole_margin 7.0
 set segment_gap 3.0
 set iso_margin 2.0
@@ -177,9 +186,9 @@ proc track_reach {net x} {
 
 # Device cells
 set made [dict create]
-proc make_device {model w l row height sides_tapped} {
+proc make_device {model w l fingers row height sides_tapped} {
   global made
-  set key [list $model $w $l $row $height $sides_tapped]
+  set key [list $model $w $l $fingers $row $height $sides_tapped]
   if {[dict exists $made $key]} { return [dict get $made $key] }
   if {$model eq "n"} {
     set generator sky130::sky130_fd_pr__nfet_01v8
@@ -200,7 +209,7 @@ proc make_device {model w l row height sides_tapped} {
   # takes a fifth off the P-line's starved nodes. The local interconnect carries the rest.
   set coverage 100
   if {$w >= 5} { set coverage [string map {p +20 n -20} $row] }
-  set cell [magic::gencell_makecell $generator w $w l $l nf 1 m 1 guard 1 \
+  set cell [magic::gencell_makecell $generator w $w l $l nf $fingers m 1 guard 1 \
       {*}$sides glc $sides_tapped grc $sides_tapped viagl 0 viagr 0 viasrc $coverage viadrn $coverage \
       set_x_to_guard $side set_y_to_guard $ring_y]
   load $cell
@@ -210,7 +219,7 @@ proc make_device {model w l row height sides_tapped} {
   select clear
   load krebb_core
   set info [dict create cell $cell gate $gate contact $contact \
-      width [expr {$l + 0.58 + 2 * $side}] l $l]
+      width [device_width $l $fingers] l $l fingers $fingers]
   dict set made $key $info
   return $info
 }
@@ -221,6 +230,10 @@ set short_pitch 2.9
 proc side_of {l} {
   global short_pitch
   return [expr {$l <= 1.0 ? ($short_pitch - $l - 0.58) / 2.0 : 0.425}]
+}
+
+proc device_width {l fingers} {
+  return [expr {$fingers * $l + ($fingers - 1) * 0.29 + 0.58 + 2 * [side_of $l]}]
 }
 
 proc device_height {model w} {
@@ -241,8 +254,8 @@ set channel_bottom [expr {$y - $channel_margin + ($pitch - $track_width)}]
 
 # Device table lookup
 set table [dict create]
-foreach {name model w l copies drain gate source} $devices {
-  dict set table $name [list $model $w $l $copies $drain $gate $source]
+foreach {name model w l copies fingers drain gate source} $devices {
+  dict set table $name [list $model $w $l $copies $fingers $drain $gate $source]
 }
 
 cellname create krebb_core
@@ -251,12 +264,12 @@ drc off
 
 # Placement and device wiring
 proc place_segment {name row body entries x0} {
-  global table track_of channel_bottom segment_box rails rings owner centres short_pitch env
+  global table track_of channel_bottom segment_box rails rings owner centres short_pitch
   set heights {}
   foreach entry $entries {
     if {[regexp {^(gap|beside|at):} $entry]} continue
-    lassign [dict get $table [lindex [split $entry :] 0]] model w l copies
-    lappend heights [device_height $model [expr {double($w) / $copies}]]
+    lassign [dict get $table [lindex [split $entry :] 0]] model w l copies fingers
+    lappend heights [device_height $model [expr {double($w) / $copies / $fingers}]]
   }
   set height [tcl::mathfunc::max {*}$heights]
   # Side contacts of two rings of unequal height would clash where they meet, so only rows
@@ -284,12 +297,12 @@ proc place_segment {name row body entries x0} {
     }
     set device [lindex [split $entry :] 0]
     set owner $entry
-    lassign [dict get $table $device] model w l copies drain gate source
+    lassign [dict get $table $device] model w l copies fingers drain gate source
     # Each ring is as tall as its own device and sits on the channel edge of the row, so that
     # a small device beside a wide one keeps its drops short
-    set w_copy [expr {double($w) / $copies}]
-    set device_height [expr {ceil([device_height $model $w_copy] * 100.0) / 100.0}]
-    set info [make_device $model $w_copy $l $row $device_height $sides_tapped]
+    set w_finger [expr {double($w) / $copies / $fingers}]
+    set device_height [expr {ceil([device_height $model $w_finger] * 100.0) / 100.0}]
+    set info [make_device $model $w_finger $l $fingers $row $device_height $sides_tapped]
     if {$anchor ne ""} {
       lassign $anchor anchor_name offset
       set wanted [expr {[dict get $centres $anchor_name] + $offset - [dict get $info width] / 2.0}]
@@ -312,10 +325,15 @@ proc place_segment {name row body entries x0} {
     box position 0 0
     getcell [dict get $info cell] child 0 0 parent ${cx}um ${yc}um
     dict set centres $entry $cx
-    if {[info exists env(KREBB_DEBUG)]} { puts "place $name $entry $cx" }
     lassign [dict get $info gate] gx1 gy1 gx2 gy2
     set drain_x [expr {$cx + $gx1 - 0.145}]
     set source_x [expr {$cx + $gx2 + 0.145}]
+    set columns [list $drain $drain_x $source $source_x]
+    set gates [list [expr {$cx + ($gx1 + $gx2) / 2.0}]]
+    if {$fingers == 2} {
+      set columns [list $source $drain_x $drain [expr {$cx + ($gx1 + $gx2) / 2.0}] $source $source_x]
+      set gates [list [expr {$cx + $gx1 + $l / 2.0}] [expr {$cx + $gx2 - $l / 2.0}]]
+    }
     if {$row eq "p"} {
       set end [expr {$yc + $gy1}]
       set pad [expr {$end + 0.16}]
@@ -325,17 +343,18 @@ proc place_segment {name row body entries x0} {
       set pad [expr {$end - 0.16}]
       set contact [expr {$end + [dict get $info contact]}]
     }
-    foreach {net column} [list $drain $drain_x $source $source_x] {
+    foreach {net column} $columns {
       via1 $column $pad $net
       drop m2 $column $pad [lindex [dict get $track_of $net] 0] $net 0.2
     }
-    if {$l >= 1.0} {
-      set gate_x [expr {$cx + ($gx1 + $gx2) / 2.0}]
-    } else {
+    if {$l < 1.0} {
       set gate_x [expr {$drain_x - 0.45}]
       rect m1 [expr {$gate_x - 0.1}] [expr {$contact - 0.115}] [expr {$cx + ($gx1 + $gx2) / 2.0}] [expr {$contact + 0.115}] $gate
+      set gates [list $gate_x]
     }
-    drop m1 $gate_x $contact [lindex [dict get $track_of $gate] 0] $gate 0.2
+    foreach gate_x $gates {
+      drop m1 $gate_x $contact [lindex [dict get $track_of $gate] 0] $gate 0.2
+    }
     set outer [expr {$row eq "p" ? $device_height : $channel_bottom - $device_height}]
     lappend outline [list $x [expr {$x + [dict get $info width]}] $outer]
     set x [expr {$x + [dict get $info width]}]
@@ -360,8 +379,8 @@ proc segment_width {entries} {
       continue
     }
     if {[regexp {^(beside|at):} $entry]} continue
-    lassign [dict get $table [lindex [split $entry :] 0]] model w l copies
-    set width [expr {$width + $l + 0.58 + 2 * [side_of $l]}]
+    lassign [dict get $table [lindex [split $entry :] 0]] model w l copies fingers
+    set width [expr {$width + [device_width $l $fingers]}]
   }
   return $width
 }
@@ -506,7 +525,7 @@ foreach unit $units {
   incr index
 }
 
-# Tracks: each net spans its drops; nout and pout are padded to equal length
+# Tracks: each net spans its drops; nout and pout are padded to equal length on the arbiter side
 set spans [dict create]
 foreach {net xs} $reach {
   dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
@@ -519,9 +538,8 @@ proc span_length {net} {
 set difference [expr {[span_length nout] - [span_length pout]}]
 set padded [expr {$difference > 0 ? "pout" : "nout"}]
 lassign [dict get $spans $padded] x1 x2
-dict set spans $padded [list [expr {$x1 - abs($difference)}] $x2]
+dict set spans $padded [list $x1 [expr {$x2 + abs($difference)}]]
 puts "arbiter inputs: nout [format %.2f [span_length nout]] um, pout [format %.2f [span_length pout]] um"
-if {[info exists env(KREBB_DEBUG)]} { foreach {net span} $spans { puts "span $net [format %.2f [lindex $span 0]] [format %.2f [lindex $span 1]]" } }
 
 foreach {net span} $spans {
   lassign $span x1 x2
@@ -571,7 +589,6 @@ for {set i 0} {$i < $count} {incr i} {
   }
 }
 
-if {[info exists env(KREBB_DEBUG)]} { foreach shape $shapes { if {[lindex $shape 5] in {n_fall1 p_rise1}} { puts "shape $shape" } } }
 select top cell
 set bbox [lmap value [box values] { expr {$value / 200.0} }]
 puts "krebb_core: [format %.1f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]] x [format %.1f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]] um, $conflicts conflicts"
