@@ -1,5 +1,5 @@
 krebb balance: N-line against P-line delay at the fixed tt balance point
-.param vpw_bal=0.234 vnw_bal=0.242
+.param vpw_bal=0.250 vnw_bal=0.258
 
 * supply and held wells
 Vdd vdd 0 {vdd}
