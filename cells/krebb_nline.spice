@@ -7,7 +7,7 @@
 * line follow VNW.
 
 * starved stage 1
-Xstarve1 fall1 VBN tail1 VPW sky130_fd_pr__nfet_01v8 W=28 L=1.86 as=8.12 ad=8.12 ps=56.58 pd=56.58  $ 52 um^2, W/L with VBN sets the speed
+Xstarve1 fall1 VBN tail1 VPW sky130_fd_pr__nfet_01v8 W=28 L=1.86 as=8.12 ad=4.06 ps=57.16 pd=28.58  $ 52 um^2, W/L with VBN sets the speed; drawn as two fingers on one drain
 Xpulldown1 tail1 IN VSS VPW sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ clears the tail fast
 Xhold1a hold1_b IN VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ slow inverter, delays the reset release
 Xhold1b hold1_b IN VDD VNW sky130_fd_pr__pfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ slow inverter
@@ -20,7 +20,7 @@ Xrestoren1 rise1 fall1 VSS VPW sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16
 Xrestorep1 rise1 fall1 VDD VNW sky130_fd_pr__pfet_01v8 W=1.68 L=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94  $ weak P, same strength ratio as the strong N
 
 * starved stage 2
-Xstarve2 fall2 VBN tail2 VPW sky130_fd_pr__nfet_01v8 W=28 L=1.86 as=8.12 ad=8.12 ps=56.58 pd=56.58  $ 52 um^2, W/L with VBN sets the speed
+Xstarve2 fall2 VBN tail2 VPW sky130_fd_pr__nfet_01v8 W=28 L=1.86 as=8.12 ad=4.06 ps=57.16 pd=28.58  $ 52 um^2, W/L with VBN sets the speed; drawn as two fingers on one drain
 Xpulldown2 tail2 rise1 VSS VPW sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ clears the tail fast
 Xhold2a hold2_b rise1 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ slow inverter, delays the reset release
 Xhold2b hold2_b rise1 VDD VNW sky130_fd_pr__pfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ slow inverter

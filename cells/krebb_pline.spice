@@ -14,8 +14,8 @@ Xinputn fall0 IN VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 as=0.1218 ad=0.12
 Xinputp fall0 IN VDD VNW sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26  $ minimum
 
 * starved stage 1
-Xstarve1a rise1 VBP1 head1 VNW sky130_fd_pr__pfet_01v8 W=50 L=2 as=14.5 ad=14.5 ps=100.58 pd=100.58  $ process device, 100 um^2
-Xstarve1b rise1 VBP2 head1 VNW sky130_fd_pr__pfet_01v8 W=50 L=2 as=14.5 ad=14.5 ps=100.58 pd=100.58  $ body-only device, 100 um^2
+Xstarve1a rise1 VBP1 head1 VNW sky130_fd_pr__pfet_01v8 W=50 L=2 as=14.5 ad=7.25 ps=102.32 pd=51.16  $ process device, 100 um^2, drawn as two two-finger copies
+Xstarve1b rise1 VBP2 head1 VNW sky130_fd_pr__pfet_01v8 W=50 L=2 as=14.5 ad=7.25 ps=102.32 pd=51.16  $ body-only device, 100 um^2, drawn as two two-finger copies
 Xpullup1 head1 fall0 VDD VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ charges the head fast
 Xhold1a hold1_b fall0 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ slow inverter, delays the reset release
 Xhold1b hold1_b fall0 VDD VNW sky130_fd_pr__pfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ slow inverter
@@ -28,8 +28,8 @@ Xrestorep1 fall1 rise1 VDD VNW sky130_fd_pr__pfet_01v8 W=4 L=0.5 as=1.16 ad=1.16
 Xrestoren1 fall1 rise1 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ weak N, raises the trip point
 
 * starved stage 2
-Xstarve2a rise2 VBP1 head2 VNW sky130_fd_pr__pfet_01v8 W=50 L=2 as=14.5 ad=14.5 ps=100.58 pd=100.58  $ process device, 100 um^2
-Xstarve2b rise2 VBP2 head2 VNW sky130_fd_pr__pfet_01v8 W=50 L=2 as=14.5 ad=14.5 ps=100.58 pd=100.58  $ body-only device, 100 um^2
+Xstarve2a rise2 VBP1 head2 VNW sky130_fd_pr__pfet_01v8 W=50 L=2 as=14.5 ad=7.25 ps=102.32 pd=51.16  $ process device, 100 um^2, drawn as two two-finger copies
+Xstarve2b rise2 VBP2 head2 VNW sky130_fd_pr__pfet_01v8 W=50 L=2 as=14.5 ad=7.25 ps=102.32 pd=51.16  $ body-only device, 100 um^2, drawn as two two-finger copies
 Xpullup2 head2 fall1 VDD VNW sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ charges the head fast
 Xhold2a hold2_b fall1 VSS VPW sky130_fd_pr__nfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ slow inverter, delays the reset release
 Xhold2b hold2_b fall1 VDD VNW sky130_fd_pr__pfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ slow inverter

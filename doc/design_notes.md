@@ -205,10 +205,16 @@ spacing and writes no GDS when one fails.
 
 ## Layout: starved nodes far above their estimates
 
-The schematic carried 1 fF of wire load on each starved node, and the extraction gives 17.5 to
-35 fF. Shortening the first-metal columns of the wide devices cut the P-line's starved nodes by
-about a fifth, but the lines run about 1.5 times slower extracted than on the schematic, so the
-line sizes are set on the extracted core.
+The schematic carried 1 fF of wire load on each starved node, and the first drawing extracted 17.5
+to 35 fF there, which made the lines about 1.5 times slower. Rings as tall as each device and set
+on the channel edge, two fingers on one drain for every starving device, two drops for each
+starved node across the channel and a VPW track between the two nets that cross the bias group
+bring the starved nodes to 9.2 fF (N-line) and 20.3 fF (P-line), and the lines run about 11%
+slower extracted than on the schematic (monitor bench at tt). The P-line's own drains, 100 um of
+starving width a stage against 28 um, hold about 9 fF of the difference. Side contacts on rings
+of unequal height clashed (licon.2), so only rows of one height get them, and the script refuses
+ring gaps under 0.5 um (licon.2, li.3). Before the VPW track, the two crossing nets coupled by
+15 fF on adjacent tracks.
 
 ## Reference: supply dependence of the ratio device
 
