@@ -2,38 +2,34 @@
 .subckt krebb_wdrv_n UP DN FINE EN WELL LIM IBIAS VDD VSS
 
 * bias from krebb_ref, one unit into the input diode
-Xbias_diode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ same unit as the reference's core diode
-Xbias_feed bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit into the PMOS gate line
-Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ PMOS unit of the reference
+Xbias_diode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ NMOS unit, large for matching
+Xbias_feed bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit into the PMOS gate line
+Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ PMOS unit, large for matching
 
 * limit reference
 * The ZTC stack sits near its zero-temperature-coefficient density and two matched diodes
 * halve it. krebb_ref's unit rises about 17% from 0 to 70 C, and the PMOS diode across the
-* stack takes that back, since it draws a tenth of the feed at 27 C and a quarter to a half
-* of it at 70 C, most at fs. The divider carries well under a nanoamp when cold, so matched
-* MIM caps set its ratio during start-up and against the comparator's kicks. The tap sits 15
-* to 30 mV under the trip that a coarse pulse train shows, because the comparator needs 100
-* to 200 ns.
-Xztc_sink_a ztc IBIAS ztc_sink_mid VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4  $ four stacks of two units carry two units with little pull from VDD
-Xztc_sink_b ztc_sink_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4  $ lower half of the stacks
-Xztc_a VDD VDD ztc_1 ztc sky130_fd_pr__nfet_01v8 W=1 L=17.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ W/L 1/70 in four, near the ZTC density at two units, isolated p-well on the stack's source
-Xztc_b ztc_1 VDD ztc_2 ztc sky130_fd_pr__nfet_01v8 W=1 L=17.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ same unit, stacked for length
-Xztc_c ztc_2 VDD ztc_3 ztc sky130_fd_pr__nfet_01v8 W=1 L=17.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ same unit, stacked for length
-Xztc_d ztc_3 VDD ztc ztc sky130_fd_pr__nfet_01v8 W=1 L=17.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ same unit, stacked for length
-Xztc_shunt ztc ztc VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ body on its source, about 10 nA at tt and 27 C
-Xdiv_top VDD VDD ref ref sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ isolated p-well on its source, matched to the lower diode
-Xdiv_bottom ref ref ztc ztc sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ isolated p-well on its source, long and narrow so it draws little when hot
-Xdiv_cap_top VDD ref sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF, matched to the lower cap
-Xdiv_cap_bottom ref ztc sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF, swamps the comparator's gate
+* stack takes that back, since it draws a small share of the feed at 27 C and a large one at
+* 70 C. The divider carries well under a nanoamp when cold, so matched MIM caps set its
+* ratio during start-up and against the comparator's kicks.
+Xztc_sink ztc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 mult=2  $ two units, long enough that VDD barely pulls them
+Xztc_a VDD VDD ztc_1 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ W/L 1/42 in three, near the ZTC density at two units, isolated p-well on the stack's source
+Xztc_b ztc_1 VDD ztc_2 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_c ztc_2 VDD ztc ztc sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_shunt ztc ztc VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=7 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ body on its source, a small share of the unit at 27 C
+Xdiv_top VDD VDD ref ref sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ isolated p-well on its source, matched to the lower diode
+Xdiv_bottom ref ref ztc ztc sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ isolated p-well on its source, long so that it draws little when hot
+Xdiv_cap_top VDD ref sky130_fd_pr__cap_mim_m3_1 W=23 L=23  $ 1 pF, matched to the lower cap
+Xdiv_cap_bottom ref ztc sky130_fd_pr__cap_mim_m3_1 W=23 L=23  $ 1 pF, swamps the comparator's gate
 
 * limit comparator
-Xcomp_sink comp_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two units, sets the speed at the trip
-Xcomp_in_well comp_mirror WELL comp_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ short L, matched pair
-Xcomp_in_ref comp_out ref comp_tail VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ matched to the well input
-Xcomp_load_diode comp_mirror comp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ small mirror load, light output node
-Xcomp_load comp_out comp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror load
-Xcomp_gain comp_gain_out comp_out VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2  $ twice the load, balances the second stage at the trip
-Xcomp_gain_load comp_gain_out IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two units, idle at zero current below the limit
+Xcomp_sink comp_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 mult=2  $ two units, sets the speed at the trip
+Xcomp_in_well comp_mirror WELL comp_tail VSS sky130_fd_pr__nfet_01v8 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ large pair for offset
+Xcomp_in_ref comp_out ref comp_tail VSS sky130_fd_pr__nfet_01v8 W=8 L=1 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ matched to the well input
+Xcomp_load_diode comp_mirror comp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ short L for headroom at 1.4 V
+Xcomp_load comp_out comp_mirror VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ mirror load
+Xcomp_gain comp_gain_out comp_out VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2  $ small, keeps the output node light; its offset divides by the first stage's gain
+Xcomp_gain_load comp_gain_out IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 mult=2  $ two units, idle at zero current below the limit
 
 * limit and enable logic
 Xlim_inv_n limit_b comp_gain_out VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
@@ -84,29 +80,34 @@ Xrevf_nand_c rev_fine_off rev VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29
 Xrevf_nand_d rev_fine_off FINE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
 
 * forward sink
-Xfwd_feed fwd_bias bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2  $ two units
-Xfwd_diode fwd_bias fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror unit, short L keeps the gate charge small
-Xfwd_bias_cap fwd_bias VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50  $ 5 pF, returned to VDD so the line starts on the conducting side
-Xfwd_casc_feed fwd_cascode_bias bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ one unit
-Xfwd_casc_diode_a fwd_cascode_bias fwd_cascode_bias fwd_cascode_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ long stack, leaves the mirror about 0.15 V
-Xfwd_casc_diode_b fwd_cascode_1 fwd_cascode_bias fwd_cascode_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
-Xfwd_casc_diode_c fwd_cascode_2 fwd_cascode_bias fwd_cascode_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
-Xfwd_casc_diode_d fwd_cascode_3 fwd_cascode_bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
+* Every mirror copy made with m carries mult as well, so that one mismatch draw stands for the
+* whole group at its real area. The gate lines hold 2 pF at most, so that they settle within
+* a few microseconds of the reference instead of drifting through the first pulse trains.
+Xfwd_feed fwd_bias bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2  $ two units
+Xfwd_diode fwd_bias fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ mirror unit
+Xfwd_bias_cap fwd_bias VDD sky130_fd_pr__cap_mim_m3_1 W=32 L=32  $ 2 pF beside the mirror gates, returned to VDD so the line starts on the conducting side
+Xfwd_casc_feed fwd_cascode_bias bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ half a unit
+Xfwd_casc_diode_a fwd_cascode_bias fwd_cascode_bias fwd_cascode_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ long stack, leaves the mirror about 0.15 V at 1.4 V
+Xfwd_casc_diode_b fwd_cascode_1 fwd_cascode_bias fwd_cascode_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
+Xfwd_casc_diode_c fwd_cascode_2 fwd_cascode_bias fwd_cascode_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
+Xfwd_casc_diode_d fwd_cascode_3 fwd_cascode_bias fwd_cascode_4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
+Xfwd_casc_diode_e fwd_cascode_4 fwd_cascode_bias fwd_cascode_5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
+Xfwd_casc_diode_f fwd_cascode_5 fwd_cascode_bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
 Xfwd_cascode_cap fwd_cascode_bias VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF against the switch kick
-Xfwd_coarse fwd_coarse_drain fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=118  $ mirror units
-Xfwd_coarse_casc fwd_coarse_switch fwd_cascode_bias fwd_coarse_drain VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=118  $ one per mirror unit
+Xfwd_coarse fwd_coarse_drain fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=120 mult=120  $ mirror units
+Xfwd_coarse_casc fwd_coarse_switch fwd_cascode_bias fwd_coarse_drain VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=17 mult=17  $ one per seven mirror units, short and few so that the switch kicks its gate line little
 Xfwd_coarse_sw WELL fwd_coarse_off fwd_coarse_switch VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ under 50 mV drop
-Xfwd_fine fwd_fine_drain fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=35  $ mirror units
-Xfwd_fine_casc fwd_fine_switch fwd_cascode_bias fwd_fine_drain VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=35  $ one per mirror unit
+Xfwd_fine fwd_fine_drain fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=37 mult=37  $ mirror units
+Xfwd_fine_casc fwd_fine_switch fwd_cascode_bias fwd_fine_drain VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=6 mult=6  $ one per seven mirror units
 Xfwd_fine_sw WELL fwd_fine_off fwd_fine_switch VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ under 50 mV drop
 
 * reverse source
-Xrev_feed rev_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit
+Xrev_feed rev_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit
 Xrev_diode rev_bias rev_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror unit
 Xrev_bias_cap rev_bias VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50  $ 5 pF, returned to VSS so the line starts on the conducting side
-Xrev_coarse rev_coarse_drain rev_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=236  $ mirror units, no cascode for headroom near the rail
+Xrev_coarse rev_coarse_drain rev_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=236 mult=236  $ mirror units, no cascode for headroom near the rail
 Xrev_coarse_sw WELL rev_coarse_off rev_coarse_drain VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ under 50 mV drop
-Xrev_fine rev_fine_drain rev_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=59  $ mirror units
+Xrev_fine rev_fine_drain rev_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=59 mult=59  $ mirror units
 Xrev_fine_sw WELL rev_fine_off rev_fine_drain VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ under 50 mV drop
 
 * well clamp
@@ -124,17 +125,19 @@ Cw_enable enable VSS 1.7f
 Cw_fine_b fine_b VSS 1.5f
 Cw_fwd fwd VSS 1.5f
 Cw_fwd_b fwd_b VSS 1.5f
-Cw_fwd_bias fwd_bias VSS 1.5f
+Cw_fwd_bias fwd_bias VSS 2.5f
 Cw_fwd_cascode_1 fwd_cascode_1 VSS 0.7f
 Cw_fwd_cascode_2 fwd_cascode_2 VSS 0.7f
 Cw_fwd_cascode_3 fwd_cascode_3 VSS 0.7f
-Cw_fwd_cascode_bias fwd_cascode_bias VSS 2.1f
-Cw_fwd_coarse_drain fwd_coarse_drain VSS 0.7f
+Cw_fwd_cascode_4 fwd_cascode_4 VSS 0.7f
+Cw_fwd_cascode_5 fwd_cascode_5 VSS 0.7f
+Cw_fwd_cascode_bias fwd_cascode_bias VSS 2.5f
+Cw_fwd_coarse_drain fwd_coarse_drain VSS 1.5f
 Cw_fwd_coarse_off fwd_coarse_off VSS 1.1f
-Cw_fwd_coarse_switch fwd_coarse_switch VSS 0.7f
-Cw_fwd_fine_drain fwd_fine_drain VSS 0.7f
+Cw_fwd_coarse_switch fwd_coarse_switch VSS 1.5f
+Cw_fwd_fine_drain fwd_fine_drain VSS 0.9f
 Cw_fwd_fine_off fwd_fine_off VSS 1.1f
-Cw_fwd_fine_switch fwd_fine_switch VSS 0.7f
+Cw_fwd_fine_switch fwd_fine_switch VSS 0.9f
 Cw_fwd_nand_1 fwd_nand_1 VSS 0.7f
 Cw_fwd_nand_2 fwd_nand_2 VSS 0.7f
 Cw_fwdc_nand_1 fwdc_nand_1 VSS 0.7f
@@ -153,8 +156,6 @@ Cw_rev_nand_1 rev_nand_1 VSS 0.7f
 Cw_revc_nand_1 revc_nand_1 VSS 0.7f
 Cw_revf_nand_1 revf_nand_1 VSS 0.7f
 Cw_ztc ztc VSS 1.5f
-Cw_ztc_sink_mid ztc_sink_mid VSS 0.7f
 Cw_ztc_1 ztc_1 VSS 0.7f
 Cw_ztc_2 ztc_2 VSS 0.7f
-Cw_ztc_3 ztc_3 VSS 0.7f
 .ends

@@ -2,38 +2,34 @@
 .subckt krebb_wdrv_p UP DN FINE EN WELL LIM IBIAS VDD VSS
 
 * bias from krebb_ref, one unit into the input diode
-Xbias_diode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ same unit as the reference's core diode
-Xbias_feed_a bias_p IBIAS bias_feed_mid VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two stacks of two units carry one unit with little pull from VDD
-Xbias_feed_b bias_feed_mid IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ lower half of the stacks
-Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ PMOS unit of the reference
+Xbias_diode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ NMOS unit, large for matching
+Xbias_feed bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit into the PMOS gate line
+Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ PMOS unit, large for matching
 
 * limit reference
 * The ZTC stack sits near its zero-temperature-coefficient density and two matched diodes
 * halve it. krebb_ref's unit rises about 17% from 0 to 70 C, and the PMOS diode across the
-* stack takes that back, since it draws a tenth of the feed at 27 C and a quarter to a half
-* of it at 70 C, most at fs. The divider carries well under a nanoamp when cold, so matched
-* MIM caps set its ratio during start-up and against the comparator's kicks. The tap sits 15
-* to 30 mV under the trip that a coarse pulse train shows, because the comparator needs 100
-* to 200 ns.
-Xztc_feed ztc bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2  $ two units
-Xztc_a ztc ztc ztc_1 VSS sky130_fd_pr__nfet_01v8 W=1 L=17.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ W/L 1/70 in four, near the ZTC density at two units
-Xztc_b ztc_1 ztc ztc_2 VSS sky130_fd_pr__nfet_01v8 W=1 L=17.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ same unit, stacked for length
-Xztc_c ztc_2 ztc ztc_3 VSS sky130_fd_pr__nfet_01v8 W=1 L=17.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ same unit, stacked for length
-Xztc_d ztc_3 ztc VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=17.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ same unit, stacked for length
-Xztc_shunt VSS VSS ztc ztc sky130_fd_pr__pfet_01v8 W=2 L=2 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ body on its source, about 10 nA at tt and 27 C
-Xdiv_top ztc ztc ref ref sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ isolated p-well on its source, matched to the lower diode
-Xdiv_bottom ref ref VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ long and narrow, draws little from the stack when hot
-Xdiv_cap_top ztc ref sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF, matched to the lower cap
-Xdiv_cap_bottom ref VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF, swamps the comparator's gate
+* stack takes that back, since it draws a small share of the feed at 27 C and a large one at
+* 70 C. The divider carries well under a nanoamp when cold, so matched MIM caps set its
+* ratio during start-up and against the comparator's kicks.
+Xztc_feed ztc bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2  $ two units
+Xztc_a ztc ztc ztc_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ W/L 1/42 in three, near the ZTC density at two units
+Xztc_b ztc_1 ztc ztc_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_c ztc_2 ztc VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_shunt VSS VSS ztc ztc sky130_fd_pr__pfet_01v8 W=2 L=7 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ body on its source, a small share of the unit at 27 C
+Xdiv_top ztc ztc ref ref sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ isolated p-well on its source, matched to the lower diode
+Xdiv_bottom ref ref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ long, draws little from the stack when hot
+Xdiv_cap_top ztc ref sky130_fd_pr__cap_mim_m3_1 W=23 L=23  $ 1 pF, matched to the lower cap
+Xdiv_cap_bottom ref VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=23  $ 1 pF, swamps the comparator's gate
 
 * limit comparator
-Xcomp_source comp_tail bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2  $ two units, sets the speed at the trip
-Xcomp_in_well comp_mirror WELL comp_tail comp_tail sky130_fd_pr__pfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ body on the tail for headroom at 1.4 V
-Xcomp_in_ref comp_out ref comp_tail comp_tail sky130_fd_pr__pfet_01v8 W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ matched to the well input
-Xcomp_load_diode comp_mirror comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ small mirror load, light output node
-Xcomp_load comp_out comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror load
-Xcomp_gain comp_gain_out comp_out VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2  $ twice the load, balances the second stage at the trip
-Xcomp_gain_load comp_gain_out bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2  $ two units, idle at zero current below the limit
+Xcomp_source comp_tail bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2  $ two units, sets the speed at the trip
+Xcomp_in_well comp_mirror WELL comp_tail comp_tail sky130_fd_pr__pfet_01v8 W=16 L=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ large pair for offset, body on the tail for headroom at 1.4 V
+Xcomp_in_ref comp_out ref comp_tail comp_tail sky130_fd_pr__pfet_01v8 W=16 L=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58  $ matched to the well input
+Xcomp_load_diode comp_mirror comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ long load, its mismatch counts one for one
+Xcomp_load comp_out comp_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror load
+Xcomp_gain comp_gain_out comp_out VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=2 mult=2  $ small, keeps the output node light; its offset divides by the first stage's gain
+Xcomp_gain_load comp_gain_out bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2  $ two units, idle at zero current below the limit
 
 * limit and enable logic
 Xlim_inv1_n at_limit comp_gain_out VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ minimum logic
@@ -82,26 +78,30 @@ Xrevf_nor_c revf_nor_mid rev_b VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.2
 Xrevf_nor_d rev_fine_on fine_b revf_nor_mid VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ minimum logic
 
 * forward source
-Xfwd_feed fwd_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2  $ two units
-Xfwd_diode fwd_bias fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror unit, short L keeps the gate charge small
-Xfwd_bias_cap fwd_bias VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50  $ 5 pF holds the gate line against drain kicks
-Xfwd_casc_feed fwd_cascode_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit
-Xfwd_casc_diode fwd_cascode_bias fwd_cascode_bias VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=12 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ long L, leaves the mirror about 0.2 V
+* Every mirror copy made with m carries mult as well, so that one mismatch draw stands for the
+* whole group at its real area. The gate lines hold 2 pF at most, so that they settle within
+* a few microseconds of the reference instead of drifting through the first pulse trains.
+Xfwd_feed fwd_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 mult=2  $ two units
+Xfwd_diode fwd_bias fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ mirror unit
+Xfwd_bias_cap fwd_bias VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32  $ 2 pF beside the mirror gates against drain kicks
+Xfwd_casc_feed fwd_cascode_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ half a unit
+Xfwd_casc_diode_a fwd_cascode_bias fwd_cascode_bias fwd_cascode_1 fwd_cascode_1 sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ long stack in its own n-well, leaves the mirror about 0.4 V at 1.4 V
+Xfwd_casc_diode_b fwd_cascode_1 fwd_cascode_bias VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ upper half of the stack
 Xfwd_cascode_cap fwd_cascode_bias VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF against the switch kick
-Xfwd_coarse fwd_coarse_drain fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=116  $ mirror units
-Xfwd_coarse_casc fwd_coarse_switch fwd_cascode_bias fwd_coarse_drain VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=116  $ one per mirror unit
+Xfwd_coarse fwd_coarse_drain fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=115 mult=115  $ mirror units
+Xfwd_coarse_casc fwd_coarse_switch fwd_cascode_bias fwd_coarse_drain VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=17 mult=17  $ one per seven mirror units, short and few so that the switch kicks its gate line little
 Xfwd_coarse_sw fwd_coarse_switch fwd_coarse_on WELL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ under 50 mV drop
-Xfwd_fine fwd_fine_drain fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=35  $ mirror units
-Xfwd_fine_casc fwd_fine_switch fwd_cascode_bias fwd_fine_drain VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=35  $ one per mirror unit
+Xfwd_fine fwd_fine_drain fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=33 mult=33  $ mirror units
+Xfwd_fine_casc fwd_fine_switch fwd_cascode_bias fwd_fine_drain VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=6 mult=6  $ one per seven mirror units
 Xfwd_fine_sw fwd_fine_switch fwd_fine_on WELL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ under 50 mV drop
 
 * reverse sink
-Xrev_feed rev_bias bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ one unit
+Xrev_feed rev_bias bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ one unit
 Xrev_diode rev_bias rev_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ mirror unit
 Xrev_bias_cap rev_bias VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50  $ 5 pF, returned to VDD so the line starts on the conducting side
-Xrev_coarse rev_coarse_drain rev_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=236  $ mirror units, no cascode for headroom near the rail
+Xrev_coarse rev_coarse_drain rev_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=236 mult=236  $ mirror units, no cascode for headroom near the rail
 Xrev_coarse_sw WELL rev_coarse_on rev_coarse_drain VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ under 50 mV drop
-Xrev_fine rev_fine_drain rev_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=59  $ mirror units
+Xrev_fine rev_fine_drain rev_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=59 mult=59  $ mirror units
 Xrev_fine_sw WELL rev_fine_on rev_fine_drain VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ under 50 mV drop
 
 * well clamp
@@ -110,7 +110,6 @@ Xclamp WELL en_b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4
 * wire loads
 Cw_at_limit at_limit VSS 1.1f
 Cw_bias IBIAS VSS 1.5f
-Cw_bias_feed_mid bias_feed_mid VSS 0.7f
 Cw_bias_p bias_p VSS 2.5f
 Cw_comp_gain_out comp_gain_out VSS 1.1f
 Cw_comp_mirror comp_mirror VSS 1.1f
@@ -120,14 +119,15 @@ Cw_en_b en_b VSS 1.7f
 Cw_enable enable VSS 1.5f
 Cw_fine_b fine_b VSS 1.5f
 Cw_fwd_b fwd_b VSS 1.9f
-Cw_fwd_bias fwd_bias VSS 1.5f
-Cw_fwd_cascode_bias fwd_cascode_bias VSS 1.5f
-Cw_fwd_coarse_drain fwd_coarse_drain VSS 0.7f
+Cw_fwd_bias fwd_bias VSS 2.5f
+Cw_fwd_cascode_1 fwd_cascode_1 VSS 0.7f
+Cw_fwd_cascode_bias fwd_cascode_bias VSS 2.5f
+Cw_fwd_coarse_drain fwd_coarse_drain VSS 1.5f
 Cw_fwd_coarse_on fwd_coarse_on VSS 1.1f
-Cw_fwd_coarse_switch fwd_coarse_switch VSS 0.7f
-Cw_fwd_fine_drain fwd_fine_drain VSS 0.7f
+Cw_fwd_coarse_switch fwd_coarse_switch VSS 1.5f
+Cw_fwd_fine_drain fwd_fine_drain VSS 0.9f
 Cw_fwd_fine_on fwd_fine_on VSS 1.1f
-Cw_fwd_fine_switch fwd_fine_switch VSS 0.7f
+Cw_fwd_fine_switch fwd_fine_switch VSS 0.9f
 Cw_fwd_nand_1 fwd_nand_1 VSS 0.7f
 Cw_fwd_nand_2 fwd_nand_2 VSS 0.7f
 Cw_fwdc_nor_mid fwdc_nor_mid VSS 0.7f
@@ -147,5 +147,4 @@ Cw_revf_nor_mid revf_nor_mid VSS 0.7f
 Cw_ztc ztc VSS 1.5f
 Cw_ztc_1 ztc_1 VSS 0.7f
 Cw_ztc_2 ztc_2 VSS 0.7f
-Cw_ztc_3 ztc_3 VSS 0.7f
 .ends

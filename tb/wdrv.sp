@@ -178,5 +178,13 @@ let idle_uw = 1e6 * idle_w
 let driver_idle_uw = 1e6 * driver_idle_w
 echo "idle_uw = $&idle_uw"
 echo "driver_idle_uw = $&driver_idle_uw"
+
+* unit from krebb_ref into each driver, which sets both the steps and the limit tap
+meas tran bias_p_a avg i(Vbias_p) from=23.7u to=24.4u
+meas tran bias_n_a avg i(Vbias_n) from=23.7u to=24.4u
+let ibias_p_na = 1e9 * bias_p_a
+let ibias_n_na = 1e9 * bias_n_a
+echo "ibias_p_na = $&ibias_p_na"
+echo "ibias_n_na = $&ibias_n_na"
 .endc
 .end
