@@ -123,9 +123,9 @@ arbiter input. A dummy load on fixed rails at the replica input now matches them
 The first drivers used kit poly resistors for their references, which the specification does not
 admit, and switched their mirror outputs at the drain. In 100 ns pulse trains the switching charge
 kicked the mirror gate lines by 40 to 145 mV and the cascode bias drooped, so forward steps fell by
-about 40%. The drivers were redone on MOS and MIM alone, with 5 pF of MIM on each mirror gate line
-and short (L = 0.5) mirror units to keep the gate charge small. A step in the train now lies within
-3% of an isolated one at tt.
+about 40%. The drivers were redone on MOS and MIM alone, with MIM on each mirror gate line and
+short mirror units to keep the gate charge small (see the mismatch note below for their present
+sizes).
 
 ## Well drivers: start-up fooled by the supply ramp
 
@@ -143,8 +143,8 @@ use a longer L.
 
 At 15 to 30 nA of bias the limit comparator took about 1 us, so LIM tripped at 0.52 V in a pulse
 train and a held pump reached 0.54 V. A two-unit tail and lighter nodes bring its delay to about
-100 to 200 ns (wdrv bench, schematic, over the corners), and the reference sits 15 to 30 mV
-under the trip to cover that delay.
+100 to 200 ns (wdrv bench, schematic, over the corners), and the reference sits below the trip
+to cover that delay (37 to 46 mV with the present comparator).
 
 ## Well drivers: limit reference that followed krebb_ref
 
@@ -262,3 +262,38 @@ A full 25-point grid of core copies for the flip point took 7 GB and over 10 min
 and every `alterparam` parsed the whole deck again. The monitor bench now runs copies on two axes
 and a zero-bias copy, switched by `alter` on enable sources. Its 1 ns time step also placed the
 flip point 5 mV off, so the step is 0.5 ns.
+
+## Well drivers: limit and steps under mismatch
+
+A 20-sample mismatch run of the drivers at tt (schematic) put the P-well's limit trip anywhere
+from 0.406 to 0.486 V and the coarse steps from 8.0 to 21.9 mV. A sweep of gate offsets, one
+device at a time, named the comparator's short mirror loads (W = 1, L = 0.5, about 6 mV of trip
+each per sigma), its input pair (4 mV each) and the pump's single W = 1, L = 0.5 diode (13% of step
+per sigma) as the main terms. The comparators now have larger pairs and loads (P: pair W = 16,
+L = 0.5, loads W = 1, L = 4; N: pair W = 8, L = 1, loads W = 4, L = 0.5), and the pump mirrors are
+W = 2, L = 1 units. Long N-side loads (L = 2) left the N comparator reading "at limit" from start-up
+at ss, and W = 2, L = 8 loads moved the trip 50 to 60 mV through the mirror pole, so those were not
+kept. With 30 samples at tt the trips lie within 0.410 to 0.462 V and the coarse steps within 8.9
+to 14.7 mV (wdrv bench, schematic). About 11 mV of the remaining trip sigma comes from krebb_ref's
+own mismatch, which moves its unit with 18.5% sigma.
+
+## Benches: mismatch blind to m groups
+
+A mismatch run sees every copy made with `m` as one device with one unit-sized draw, so a 116-unit
+mirror spread like a single unit. The kit scales its mismatch by the inverse square root of
+W L mult, so every `m` copy of a kit device now carries the same `mult` as well.
+
+## Well drivers: gate lines still settling, and a ratcheting cascode line
+
+With 5 pF on each pump gate line, the lines were still settling when the bench measured, and a
+pulse carried about 26 uA against 15 uA at DC, so the step followed the unit only by chance. The
+lines now hold 2 pF and settle within a few microseconds. A quarter-unit cascode feed on 5 pF let
+the switch kicks ratchet the cascode line up until the P mirror left saturation at ss (a step of
+about half the tt one). The cascode now has a half-unit feed, 0.5 pF and one short cascode for
+seven mirror units.
+
+## Benches: a false operating point from a leftover wire load
+
+A wire load left on a node that a redesign had removed made the operating point singular, and
+ngspice fell back to a transient operating point without saying so, which showed as a 5 mV error
+in the limit divider. The load was removed.
