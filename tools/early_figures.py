@@ -277,7 +277,9 @@ def check_sim_output(text, bench, corner):
 def run_corner(config, bench, corner, out, root=ROOT):
     """One `signoff sim` run on one core: its figures, or the error that stopped it."""
     try:
-        process = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), "-j", "1"],
+        # The block figures are nominal, so the mismatch rows' samples are left out.
+        process = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), "-j", "1",
+                                  "--samples", "0"],
                                  capture_output=True, text=True, cwd=root)
         check_sim_output(process.stdout + process.stderr, bench, corner)
         return parse_run_log((root / out / "spec" / bench / corner / "run.log").read_text(errors="replace"))
