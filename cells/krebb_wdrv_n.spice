@@ -3,24 +3,26 @@
 
 * bias from krebb_ref, one unit into the input diode
 Xbias_diode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ NMOS unit, large for matching
-Xbias_feed bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit into the PMOS gate line
-Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ PMOS unit, large for matching
+Xbias_feed bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4 mult=4  $ four units, so that the PMOS gate line settles within a microsecond of the reference
+Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4  $ four PMOS units, large for matching
 
 * limit reference
-* The ZTC stack sits near its zero-temperature-coefficient density and two matched diodes
-* halve it. krebb_ref's unit rises about 17% from 0 to 70 C, and the PMOS diode across the
-* stack takes that back, since it draws a small share of the feed at 27 C and a large one at
-* 70 C. The divider carries well under a nanoamp when cold, so matched MIM caps set its
-* ratio during start-up and against the comparator's kicks.
+* Two units of krebb_ref through a long NMOS stack, halved by two matched diodes. At two units
+* the stack runs at about half its zero-temperature-coefficient density, and krebb_ref's unit
+* falls about 25% from 0 to 70 C, so the reference falls about 25 mV over that range. A PMOS
+* diode across the stack draws a few nanoamps, most where the PMOS is fast, which takes about
+* 2 mV off the reference at fs, where the slow NMOS stack sits highest. The divider carries
+* well under a nanoamp when cold, so matched MIM caps set its ratio during start-up and against
+* the comparator's kicks.
 Xztc_sink ztc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 mult=2  $ two units, long enough that VDD barely pulls them
-Xztc_a VDD VDD ztc_1 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ W/L 1/42 in three, near the ZTC density at two units, isolated p-well on the stack's source
-Xztc_b ztc_1 VDD ztc_2 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
-Xztc_c ztc_2 VDD ztc ztc sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
-Xztc_shunt ztc ztc VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=7 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ body on its source, a small share of the unit at 27 C
+Xztc_a VDD VDD ztc_1 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ W/L 1/48 in three, about 0.8 V at two units, isolated p-well on the stack's source
+Xztc_b ztc_1 VDD ztc_2 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_c ztc_2 VDD ztc ztc sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_shunt ztc ztc VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=7 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ body on its source, a few nA, most at fs and when hot
 Xdiv_top VDD VDD ref ref sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ isolated p-well on its source, matched to the lower diode
 Xdiv_bottom ref ref ztc ztc sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ isolated p-well on its source, long so that it draws little when hot
-Xdiv_cap_top VDD ref sky130_fd_pr__cap_mim_m3_1 W=23 L=23  $ 1 pF, matched to the lower cap
-Xdiv_cap_bottom ref ztc sky130_fd_pr__cap_mim_m3_1 W=23 L=23  $ 1 pF, swamps the comparator's gate
+Xdiv_cap_top VDD ref sky130_fd_pr__cap_mim_m3_1 W=11 L=11  $ 0.25 pF, matched to the lower cap
+Xdiv_cap_bottom ref ztc sky130_fd_pr__cap_mim_m3_1 W=11 L=11  $ 0.25 pF, small so that the stack charges the divider within a microsecond
 
 * limit comparator
 Xcomp_sink comp_tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 mult=2  $ two units, sets the speed at the trip
@@ -94,10 +96,10 @@ Xfwd_casc_diode_d fwd_cascode_3 fwd_cascode_bias fwd_cascode_4 VSS sky130_fd_pr_
 Xfwd_casc_diode_e fwd_cascode_4 fwd_cascode_bias fwd_cascode_5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
 Xfwd_casc_diode_f fwd_cascode_5 fwd_cascode_bias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ same unit, stacked for length
 Xfwd_cascode_cap fwd_cascode_bias VDD sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF against the switch kick
-Xfwd_coarse fwd_coarse_drain fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=120 mult=120  $ mirror units
+Xfwd_coarse fwd_coarse_drain fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=130 mult=130  $ mirror units
 Xfwd_coarse_casc fwd_coarse_switch fwd_cascode_bias fwd_coarse_drain VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=17 mult=17  $ one per seven mirror units, short and few so that the switch kicks its gate line little
 Xfwd_coarse_sw WELL fwd_coarse_off fwd_coarse_switch VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ under 50 mV drop
-Xfwd_fine fwd_fine_drain fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=37 mult=37  $ mirror units
+Xfwd_fine fwd_fine_drain fwd_bias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=40 mult=40  $ mirror units
 Xfwd_fine_casc fwd_fine_switch fwd_cascode_bias fwd_fine_drain VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=6 mult=6  $ one per seven mirror units
 Xfwd_fine_sw WELL fwd_fine_off fwd_fine_switch VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ under 50 mV drop
 

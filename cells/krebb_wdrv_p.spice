@@ -3,24 +3,26 @@
 
 * bias from krebb_ref, one unit into the input diode
 Xbias_diode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ NMOS unit, large for matching
-Xbias_feed bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit into the PMOS gate line
-Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ PMOS unit, large for matching
+Xbias_feed bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4 mult=4  $ four units, so that the PMOS gate line settles within a microsecond of the reference
+Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4  $ four PMOS units, large for matching
 
 * limit reference
-* The ZTC stack sits near its zero-temperature-coefficient density and two matched diodes
-* halve it. krebb_ref's unit rises about 17% from 0 to 70 C, and the PMOS diode across the
-* stack takes that back, since it draws a small share of the feed at 27 C and a large one at
-* 70 C. The divider carries well under a nanoamp when cold, so matched MIM caps set its
-* ratio during start-up and against the comparator's kicks.
+* Two units of krebb_ref through a long NMOS stack, halved by two matched diodes. At two units
+* the stack runs at about half its zero-temperature-coefficient density, and krebb_ref's unit
+* falls about 25% from 0 to 70 C, so the reference falls about 25 mV over that range. A PMOS
+* diode across the stack draws a few nanoamps, most where the PMOS is fast, which takes about
+* 2 mV off the reference at fs, where the slow NMOS stack sits highest. The divider carries
+* well under a nanoamp when cold, so matched MIM caps set its ratio during start-up and against
+* the comparator's kicks.
 Xztc_feed ztc bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2  $ two units
-Xztc_a ztc ztc ztc_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ W/L 1/42 in three, near the ZTC density at two units
-Xztc_b ztc_1 ztc ztc_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
-Xztc_c ztc_2 ztc VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
-Xztc_shunt VSS VSS ztc ztc sky130_fd_pr__pfet_01v8 W=2 L=7 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ body on its source, a small share of the unit at 27 C
+Xztc_a ztc ztc ztc_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ W/L 1/48 in three, about 0.8 V at two units
+Xztc_b ztc_1 ztc ztc_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_c ztc_2 ztc VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_shunt VSS VSS ztc ztc sky130_fd_pr__pfet_01v8 W=2 L=7 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ body on its source, a few nA, most at fs and when hot
 Xdiv_top ztc ztc ref ref sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ isolated p-well on its source, matched to the lower diode
 Xdiv_bottom ref ref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ long, draws little from the stack when hot
-Xdiv_cap_top ztc ref sky130_fd_pr__cap_mim_m3_1 W=23 L=23  $ 1 pF, matched to the lower cap
-Xdiv_cap_bottom ref VSS sky130_fd_pr__cap_mim_m3_1 W=23 L=23  $ 1 pF, swamps the comparator's gate
+Xdiv_cap_top ztc ref sky130_fd_pr__cap_mim_m3_1 W=11 L=11  $ 0.25 pF, matched to the lower cap
+Xdiv_cap_bottom ref VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11  $ 0.25 pF, small so that the stack charges the divider within a microsecond
 
 * limit comparator
 Xcomp_source comp_tail bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2  $ two units, sets the speed at the trip
@@ -85,13 +87,13 @@ Xfwd_feed fwd_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16
 Xfwd_diode fwd_bias fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ mirror unit
 Xfwd_bias_cap fwd_bias VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32  $ 2 pF beside the mirror gates against drain kicks
 Xfwd_casc_feed fwd_cascode_bias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ half a unit
-Xfwd_casc_diode_a fwd_cascode_bias fwd_cascode_bias fwd_cascode_1 fwd_cascode_1 sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ long stack in its own n-well, leaves the mirror about 0.4 V at 1.4 V
-Xfwd_casc_diode_b fwd_cascode_1 fwd_cascode_bias VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ upper half of the stack
+Xfwd_casc_diode_a fwd_cascode_bias fwd_cascode_bias fwd_cascode_1 fwd_cascode_1 sky130_fd_pr__pfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ long stack in its own n-well, leaves the mirror about 0.4 V at 1.4 V
+Xfwd_casc_diode_b fwd_cascode_1 fwd_cascode_bias VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ upper half of the stack
 Xfwd_cascode_cap fwd_cascode_bias VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF against the switch kick
-Xfwd_coarse fwd_coarse_drain fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=115 mult=115  $ mirror units
+Xfwd_coarse fwd_coarse_drain fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=124 mult=124  $ mirror units
 Xfwd_coarse_casc fwd_coarse_switch fwd_cascode_bias fwd_coarse_drain VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=17 mult=17  $ one per seven mirror units, short and few so that the switch kicks its gate line little
 Xfwd_coarse_sw fwd_coarse_switch fwd_coarse_on WELL VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ under 50 mV drop
-Xfwd_fine fwd_fine_drain fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=33 mult=33  $ mirror units
+Xfwd_fine fwd_fine_drain fwd_bias VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=36 mult=36  $ mirror units
 Xfwd_fine_casc fwd_fine_switch fwd_cascode_bias fwd_fine_drain VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=6 mult=6  $ one per seven mirror units
 Xfwd_fine_sw fwd_fine_switch fwd_fine_on WELL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ under 50 mV drop
 
