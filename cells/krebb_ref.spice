@@ -25,7 +25,7 @@ Xstartup_sense startup core_on VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 as=2.32 a
 Xstartup_kick bias_p startup VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ slews the PMOS gates while the core is off
 
 * outputs, each sourced into a diode of the block it feeds
-Xout_mon IMON bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4  $ four units into the VBN diode of the monitor bias
+Xout_mon IMON bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4  $ four units into the VBN diode of the monitor bias
 Xout_drvp IDRVP bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ one unit for the P-well driver
 Xout_drvn IDRVN bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ one unit for the N-well driver
 

@@ -1,22 +1,24 @@
 krebb bias: settling after a supply ramp, monitor current, power and the balance point against supply
 
 * Bias alone from its own reference, on a supply that ramps from zero in 10 us. Its supply
-* current and the reference current into VBN pass through ammeters.
+* current and the reference current into VBN pass through ammeters. krebb_core is drawn, so the
+* configuration gives it only as one extracted netlist, and the bias alone comes from its schematic.
+.include $ROOT/cells/krebb_monbias.spice
 Vramp vdd_ramp 0 pwl(0 0 10u {vdd})
 Vbias_supply vdd_ramp vdd_bias 0
 Xref_ramp vdd_ramp 0 imon_out idrvp_ramp idrvn_ramp krebb_ref
 Vimon imon_out vbn 0
 Xbias vbn vbp1 vbp2 vdd_bias 0 krebb_monbias
-Xdrvp_ramp idrvp_ramp idrvp_ramp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Xdrvn_ramp idrvn_ramp idrvn_ramp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdrvp_ramp idrvp_ramp idrvp_ramp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdrvn_ramp idrvn_ramp idrvn_ramp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * monitor copy on its own supply, held wells through 1 kohm, MON_GO through 1 kohm
 .subckt supply_point GO VDD vpw_set=0.25 vnw_set=0.25
 Rgo GO MON_GO 1k
 Xref VDD 0 IMON IDRVP IDRVN krebb_ref
 XCORE MON_GO MON_NSLOW MON_DONE IMON VDD 0 VPW VNW krebb_core
-Xdrvp IDRVP IDRVP 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Xdrvn IDRVN IDRVN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdrvp IDRVP IDRVP 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdrvn IDRVN IDRVN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Vpw pw_src 0 {vpw_set}
 Rpw pw_src VPW 1k
 Cpw VPW 0 100p

@@ -13,8 +13,8 @@ Xvbn_diode imon imon 0 0 sky130_fd_pr__nfet_01v8 W=24.6 L=16.3 as=7.134 ad=7.134
 Xvbn_sink1 vdd imon 0 0 sky130_fd_pr__nfet_01v8 W=24.6 L=16.3 as=7.134 ad=7.134 ps=49.78 pd=49.78
 Xvbn_sink2 vdd imon 0 0 sky130_fd_pr__nfet_01v8 W=24.6 L=16.3 as=7.134 ad=7.134 ps=49.78 pd=49.78
 Xvbn_decap imon vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-Xdrvp idrvp idrvp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Xdrvn idrvn idrvn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdrvp idrvp idrvp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdrvn idrvn idrvn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * the same at both ends of the supply range, for the supply dependence
 .subckt ref_point VDD IMON_OUT IDRVP_OUT
@@ -23,8 +23,8 @@ Xvbn_diode IMON IMON 0 0 sky130_fd_pr__nfet_01v8 W=24.6 L=16.3 as=7.134 ad=7.134
 Xvbn_sink1 VDD IMON 0 0 sky130_fd_pr__nfet_01v8 W=24.6 L=16.3 as=7.134 ad=7.134 ps=49.78 pd=49.78
 Xvbn_sink2 VDD IMON 0 0 sky130_fd_pr__nfet_01v8 W=24.6 L=16.3 as=7.134 ad=7.134 ps=49.78 pd=49.78
 Xvbn_decap IMON VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-Xdrvp IDRVP IDRVP 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Xdrvn IDRVN IDRVN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdrvp IDRVP IDRVP 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xdrvn IDRVN IDRVN 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Vimon IMON_OUT IMON 0
 Vidrvp IDRVP_OUT IDRVP 0
 .ends
