@@ -31,7 +31,8 @@ cover is still pending it is listed in ``signoff/pending``.
      - costs a row
      - The core's wells are held at the fixed tt balance point and both line delays are measured
        on every sample, one transient each. The arbiter offset comes from its own run.
-     - row ``balance_mismatch``; the planted fault that shrinks a starving device is pending
+     - row ``balance_mismatch``; the planted fault ``short_starving_device``, a starving device
+       mistyped in both the schematic and the layout, which LVS matches and the row catches
    * - 3
      - The pfet_01v8 threshold (long-channel vth0 near -1.06 V against +0.5 V) made lines built for
        equal thresholds read "P slower" at every corner, and the skewed corners needed more well
@@ -86,12 +87,14 @@ cover is still pending it is listed in ``signoff/pending``.
        three orders of magnitude and unbalance, so the loop cannot settle at ss. The case holds: with
        the plan's stacks the lines take 1.1 us (N) and 5.7 us (P) at ss against 39 ns at tt.
      - blocks the release
-     - Still open. A PTAT current mirrored into poly resistors was tried first and withdrawn: it gave a
-       21% 3-sigma balance error, because a bias made as current times resistance turns every relative
-       current error into millivolts, and the specification admits no resistor. The plan's diode
-       stacks are kept for now. A bias that is both supply-independent and matched to a fraction of a
-       millivolt needs a change of the plan and its own review.
-     - ``bias`` bench (line delays at 1.4 V) and ``monitor`` bench at ss; listed in ``signoff/pending``
+     - Closed by the plan's second version (findings 10 to 17 below). A PTAT current mirrored into
+       poly resistors was tried first and withdrawn: it gave a 21% 3-sigma balance error, because a
+       bias made as current times resistance turns every relative current error into millivolts,
+       and the specification admits no resistor. Every monitor drive is now a gate-source voltage
+       at zero body bias, and the balance point moves 2 to 5 mV of threshold difference over 1.4 to
+       1.8 V.
+     - ``bias`` bench (row ``balance_supply_shift``) and ``monitor`` bench at every corner; row
+       ``locks`` at ss
    * - R2
      - Lock needs only about 0.25 V, and half the cycles after lock drive no pump, so the lost-LAUNCH
        test could fall in an idle cycle and both range rows could pass with a limit that is wrong or
@@ -140,7 +143,9 @@ below close R1.
        read "P slower" and acquisition starts from the wrong side.
      - costs the settle row
      - Each decoupling capacitor returns to the rail that lets its diode charge it at full current.
-     - the ``bias`` bench's settling figure at every corner, on a row of our own; row ``settle``
+       The biases then settle to 2 mV 4.7 to 6.4 us after VDD, short of the plan's 1 us, and the
+       loop settles in 2.4 to 5.5 us from EN at every corner.
+     - row ``bias_settle`` (listed in ``signoff/pending``); row ``settle``
    * - 12
      - With both P-line references on NMOS diodes the balance follows VthN0, and sf and fs ask for
        about 96 mV of P/N correction, more than the wells can give while the replica sits at its
@@ -154,16 +159,22 @@ below close R1.
      - The mismatch budget left out the mirrors that feed the reference diodes, which move them one
        for one in weak inversion.
      - costs the ``balance_mismatch`` row
-     - The mirrors run in strong inversion and are sized into the budget.
-     - row ``balance_mismatch``, with krebb_ref and the mirrors in every sample
+     - A strong-inversion PMOS mirror into VBN gave 3.2% sigma of balance error, since the headroom
+       at ss and 1.4 V leaves it 0.2 V of overdrive. The reference current now enters the VBN diode
+       directly, and the sinks under the VBP diodes are unit copies of it, 401 um^2 each, whose
+       weak-inversion mismatch is budgeted one for one.
+     - rows ``balance_mismatch`` (schematic netlists with the extracted core) and
+       ``krebb_core:balance_mismatch`` (extracted), with krebb_ref in every sample
    * - 14
      - A PTAT share cannot hold the well limit: it lifts a weak-inversion VGS by about 9 mV over 0 to
        70 C against the 63 mV that the old reference loses.
      - costs the well limit rows
-     - The limit reference is a device near its zero-temperature-coefficient point, divided down by
-       matched MOS.
+     - The limit reference is a long NMOS stack divided down by matched MOS. krebb_ref's unit falls
+       about 25% from 0 to 70 C, so the stack cannot sit at its zero-temperature-coefficient point,
+       and the reference still falls about 25 mV over the range. The trip meets 0.40 to 0.48 V at
+       the five corners and leaves it by up to 6 mV at the crossings, which is listed.
      - rows ``well_limit_p`` and ``well_limit_n`` at every corner; the ``wdrv`` bench at the
-       crossings
+       crossings (listed in ``signoff/pending``)
    * - 15
      - With the P-line's two references in series stages, the slower stage dominates and sf at 1.4 V
        and 0 C asks for more correction than VNW can give before the replica passes its target.
@@ -175,8 +186,8 @@ below close R1.
      - The process device's current goes as the square of the reference current, so a spread of the
        reference moves the balance point by about f n UT ln K.
      - costs a row at the corners
-     - The term is budgeted and the monitor current held within 20% over corners and crossings.
-     - the ``bias`` bench's monitor current at every corner
+     - The term is budgeted and the monitor current held within 20% over the corners.
+     - row ``monitor_current`` at every corner; the crossings table
    * - 17
      - Minimum strong devices in the restoring stages add about 1% of delay mismatch a stage, which
        takes the 3-sigma balance error near 7.3% at ss and 0 C.

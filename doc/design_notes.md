@@ -228,6 +228,10 @@ With the triode's gate driven by a stack of strong-inversion devices, the triode
 the square root of the current, the loop gain sat near 1, and the output overshot to 316 nA in
 the supply ramp and was still 6% high 4 us after it. Two weak-inversion diodes in series now
 drive the gate, and the driver unit is within 2% 1.0 to 2.1 us after the ramp at the corners.
+At sf the unit is still 17% high when the ramp ends and falls back with a time constant near
+0.8 us. bias_p carries nine unit gates, and three of the monitor output's four add about 0.6 us
+to the start (ref bench at sf, schematic, with those three taken off as a trial). The row stays
+listed.
 
 ## Monitor lines: the reset device carried the other well
 
@@ -297,3 +301,33 @@ seven mirror units.
 A wire load left on a node that a redesign had removed made the operating point singular, and
 ngspice fell back to a transient operating point without saying so, which showed as a 5 mV error
 in the limit divider. The load was removed.
+
+## Well drivers: a false limit at start-up
+
+At ss the P driver's LIM rose 1.4 us after EN with VPW at 0.045 V, so row well_limit_p read
+0.041 V there. One unit from krebb_ref fed the driver's PMOS gate line, which holds seven unit
+gates (about 0.9 pF), so the line reached its operating point only after EN. The comparator's
+tail then charged after EN too, and since the input pair has its body on the tail, that rise
+coupled through the pair's drain junctions into the high-impedance output and tripped it. Four
+units now feed the gate line, which settles about 1 us after the ramp and before EN, and the
+limit divider's MIM capacitors are 0.25 pF instead of 1 pF, so the ZTC stack charges it within
+about 1.5 us. Two trims went in with it. The ZTC stack's devices are L = 8 instead of 7, which
+raises the trip about 15 mV (ff was at 0.397 V), and the pump mirrors have 124 and 36 units (P)
+and 130 and 40 units (N), since the N-well's coarse step was 7.7 mV at ss. The wdrv bench
+(schematic, no mismatch) then gives trips of 0.412 to 0.472 V (P) and 0.420 to 0.477 V (N), and
+coarse steps of 9.6 to 12.9 mV (P) and 8.8 to 12.9 mV (N), over the five corners.
+
+## Well drivers: the limit at the crossings
+
+The trip meets 0.40 to 0.48 V at the five corners but leaves that window by up to 6 mV at the
+crossings, at 0.397 V (VPW, sf, 1.8 V, 70 C) and 0.486 V (VDD - VNW, fs, 1.4 V, 0 C) in the
+crossings table (wdrv bench, schematic). A DC operating point of the limit reference alone over
+the corners and crossings spreads it over 71 mV. About 50 mV of that is the NMOS threshold (ss
+and fs against ff and sf) and about 25 mV is temperature. krebb_ref's unit falls about 25% from 0
+to 70 C (75.6 to 56.3 nA at tt), and against a falling feed the stack has no zero-temperature
+point. For a W/L = 1/16 diode at tt, the voltage lost with the current outweighs the device's own
+coefficient at every density from 50 nA to 3.2 uA, so the sum stays negative. A longer or
+shorter stack, a four-unit feed and a larger, smaller or no PMOS shunt each left the spread
+between 71 and 75 mV in that sweep. A stack current that is flat
+over temperature would take out the 25 mV. It is not built yet, and the crossings' misses are
+listed.
