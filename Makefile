@@ -70,11 +70,11 @@ BENCHES ?= replica monitor bias ref wdrv
 crossings: ctrl layout venv
 	$(PYTHON) tools/early_figures.py crossings --benches $(BENCHES) --output doc/crossings.md
 
-# Loop plot from the last `make loop`
+# Loop plot from the last `make loop`, or from another run's cycles with LOOP_CYCLES=...
+LOOP_CYCLES ?= $(BUILD)/signoff/krebb.sim.loop/spec/loop/tt/loop_cycles.txt
 plot: venv
 	$(VENV)/bin/pip install -q -r requirements-plot.txt
-	$(PYTHON) tools/plot_loop.py $(BUILD)/signoff/krebb.sim.loop/spec/loop/tt/loop_cycles.txt \
-	  --output doc/loop_tt.png
+	$(PYTHON) tools/plot_loop.py $(LOOP_CYCLES) --output doc/loop_tt.png
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -47,7 +47,7 @@ def replica_error_pct(cycles):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cycles", help="loop_cycles.txt from a loop run")
-    parser.add_argument("--title", default="krebb loop at tt, schematic")
+    parser.add_argument("--title", default="krebb loop at tt, extracted krebb_core, other blocks schematic")
     parser.add_argument("--output", default="doc/loop_tt.png")
     arguments = parser.parse_args()
 
