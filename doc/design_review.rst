@@ -187,7 +187,8 @@ below close R1.
        reference moves the balance point by about f n UT ln K.
      - costs a row at the corners
      - The term is budgeted and the monitor current held within 20% over the corners.
-     - row ``monitor_current`` at every corner; the crossings table
+     - row ``monitor_current`` at every corner; the crossings table, where sf at 1.8 V and 70 C
+       falls 24.5% short and is listed in ``signoff/pending``
    * - 17
      - Minimum strong devices in the restoring stages add about 1% of delay mismatch a stage, which
        takes the 3-sigma balance error near 7.3% at ss and 0 C.
