@@ -38,7 +38,7 @@ krebb_ref is a self-biased current reference (about 67 nA a unit at tt) with its
 feeds four units into the VBN diode of the monitor bias and one unit into each well driver. The
 monitor biases are gate-source voltages of diodes at zero body bias (VBN from one NMOS diode,
 VBP1 from two NMOS diodes in isolated P-wells, VBP2 from one PMOS diode), so the balance point
-does not follow the supply. The replica ends in a copy of the input buffer, so that REP and CAP
+moves only 6.6 mV of N-line threshold over 1.4 to 1.8 V at tt. The replica ends in a copy of the input buffer, so that REP and CAP
 reach the arbiter through identical gates.
 
 ## Results

@@ -150,9 +150,10 @@ to cover that delay (37 to 46 mV with the present comparator).
 
 The new limit reference is a stack of four long NMOS run near their zero-temperature-coefficient
 point (about 0.84 V) and halved by two matched diodes. Fed from krebb_ref alone, whose current
-rises 17% from 0 to 70 C, the trip ran from 0.40 V to above 0.48 V (fs, 1.8 V, 70 C). A
+then rose 17% from 0 to 70 C, the trip ran from 0.40 V to above 0.48 V (fs, 1.8 V, 70 C). A
 diode-connected PMOS across the stack, which draws about 10 nA at 27 C and 35 to 67 nA at 70 C,
-takes that rise back, and the reference now spans 0.395 to 0.437 V over the corners.
+took that rise back, and the reference then spanned 0.395 to 0.437 V over the corners. The
+present krebb_ref's unit falls with temperature instead (see the limit at the crossings below).
 
 ## Well drivers: an unequal divider
 
@@ -311,7 +312,7 @@ tail then charged after EN too, and since the input pair has its body on the tai
 coupled through the pair's drain junctions into the high-impedance output and tripped it. Four
 units now feed the gate line, which settles about 1 us after the ramp and before EN, and the
 limit divider's MIM capacitors are 0.25 pF instead of 1 pF, so the ZTC stack charges it within
-about 1.5 us. Two trims went in with it. The ZTC stack's devices are L = 8 instead of 7, which
+about 2 us. Two trims went in with it. The ZTC stack's devices are L = 8 instead of 7, which
 raises the trip about 15 mV (ff was at 0.397 V), and the pump mirrors have 124 and 36 units (P)
 and 130 and 40 units (N), since the N-well's coarse step was 7.7 mV at ss. The wdrv bench
 (schematic, no mismatch) then gives trips of 0.412 to 0.472 V (P) and 0.420 to 0.477 V (N), and
