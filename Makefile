@@ -7,7 +7,7 @@ RTL := rtl/krebb_ctrl.sv rtl/krebb_ctrl_cosim.v
 VENV := $(BUILD)/venv
 PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all ctrl loop test signoff early crossings plot lint venv clean layout layout-picture
+.PHONY: all ctrl loop test signoff early crossings plot plot-wells plot-balance lint venv clean layout layout-picture
 
 all: ctrl
 
@@ -75,6 +75,16 @@ LOOP_CYCLES ?= $(BUILD)/signoff/krebb.sim.loop/spec/loop/tt/loop_cycles.txt
 plot: venv
 	$(VENV)/bin/pip install -q -r requirements-plot.txt
 	$(PYTHON) tools/plot_loop.py $(LOOP_CYCLES) --output doc/loop_tt.png
+
+# Datasheet curves from the last `make signoff` (or CI) run folders
+SIGNOFF_RUN ?= $(BUILD)/signoff
+plot-wells: venv
+	$(VENV)/bin/pip install -q -r requirements-plot.txt
+	$(PYTHON) tools/plot_datasheet.py wells --loop $(SIGNOFF_RUN)/krebb/spec/loop --output doc/locked_wells.png
+
+plot-balance: venv
+	$(VENV)/bin/pip install -q -r requirements-plot.txt
+	$(PYTHON) tools/plot_datasheet.py balance --balance $(SIGNOFF_RUN)/krebb_core/spec/balance --output doc/balance_histogram.png
 
 test: venv
 	$(PYTHON) -m pytest -q tests
