@@ -7,7 +7,7 @@ RTL := rtl/krebb_ctrl.sv rtl/krebb_ctrl_cosim.v
 VENV := $(BUILD)/venv
 PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all ctrl loop test signoff early crossings plot lint venv clean layout layout-picture
+.PHONY: all ctrl ctrl-flow loop test signoff early crossings plot lint venv clean layout layout-picture
 
 all: ctrl
 
@@ -23,6 +23,10 @@ $(CTRL_LIB): $(RTL)
 
 lint:
 	verilator --lint-only -Wall -sv --top-module krebb_ctrl_cosim $(RTL)
+
+# Controller through the OpenROAD flow on sky130hd, with its timing and power
+ctrl-flow:
+	flow/ctrl_flow.sh $(BUILD)/ctrl_flow
 
 # krebb_core drawn by Magic on the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
