@@ -7,7 +7,8 @@ RTL := rtl/krebb_ctrl.sv rtl/krebb_ctrl_cosim.v
 VENV := $(BUILD)/venv
 PYTHON ?= $(VENV)/bin/python
 
-.PHONY: all ctrl ctrl-flow loop test signoff early crossings plot plot-wells plot-balance lint venv clean layout layout-picture
+.PHONY: all ctrl ctrl-flow loop test signoff early crossings plot plot-wells plot-balance schematic-run datasheet-table \
+  use-limits lint venv clean layout layout-picture
 
 all: ctrl
 
@@ -89,6 +90,23 @@ plot-wells: venv
 plot-balance: venv
 	$(VENV)/bin/pip install -q -r requirements-plot.txt
 	$(PYTHON) tools/plot_datasheet.py balance --balance $(SIGNOFF_RUN)/krebb_core/spec/balance --output doc/balance_histogram.png
+
+# The loop and balance benches on the schematic of krebb_core, for the datasheet's side-by-side table
+schematic-run: ctrl
+	signoff sim signoff/krebb.toml loop balance --schematic -j 3 --out $(SIGNOFF_RUN)/schematic
+
+datasheet-table: venv
+	$(PYTHON) tools/datasheet_table.py \
+	  --drawn $(SIGNOFF_RUN)/krebb/spec/values.csv $(SIGNOFF_RUN)/krebb_core/spec/values.csv \
+	  --schematic $(SIGNOFF_RUN)/schematic/spec/values.csv --document doc/datasheet.md
+
+# EN toggled, an unreachable capture edge and LAUNCH lost, at tt (outside CI), and its plot
+use-limits: ctrl layout venv
+	signoff sim tools/records.toml use_limits --corner tt -j 1 --out $(BUILD)/signoff/use_limits
+	$(VENV)/bin/pip install -q -r requirements-plot.txt
+	$(PYTHON) tools/plot_loop.py $(BUILD)/signoff/use_limits/spec/use_limits/tt/loop_cycles.txt \
+	  --title "Limits of use at tt, extracted krebb_core" \
+	  --output doc/use_limits_tt.png
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -195,3 +195,15 @@ below close R1.
      - costs the ``balance_mismatch`` row
      - The strong restoring devices are 2 um^2 at the same strength ratio.
      - row ``balance_mismatch``
+   * - 18
+     - In the routed controller, each pump output is a latch output ANDed with the inverted clock.
+       The latch opens on the rising edge that closes the gate, and the clock tree had put delay
+       buffers ahead of the gate's clock, so a latch output could reach the gate first: -1.9 ns at
+       the slow corner and -0.46 ns at the fast corner, a pump glitch at every rising edge.
+       OpenSTA infers no clock-gating check where the gated clock drives only a port.
+     - costs a pump glitch every cycle
+     - The constraints hold every latch output back by 2 ns from its gate, which the flow pads
+       with delay cells, and the timing script measures both sides of each gate against the
+       gate's own clock at each corner. The gate's own margin is 1.27 ns at the fast corner and
+       7.76 ns at the slow one after routing.
+     - rows ``ctrl_slack_slow`` and ``ctrl_slack_fast`` (bench ``ctrl_flow``)
