@@ -46,7 +46,7 @@ loop: ctrl layout
 	signoff sim signoff/krebb.toml loop --corner tt
 
 # Every configuration in signoff/
-signoff: ctrl layout
+signoff: ctrl layout venv
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|signoff/corners.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
