@@ -32,7 +32,9 @@ MONITOR_LAUNCHES = 4
 LEAKAGE_VOLTS = [round(0.05 * index, 3) for index in range(11)]
 CAP_VOLTS = [0.0, 0.25, 0.5]
 PUMP_FIRST_US = 0.5          # first pulse after EN, once the drivers' gate lines have settled
-PUMP_CYCLES = 48             # each train, forward then reverse
+# forward until both limits trip at the smallest steps (ss), then reverse to near zero
+PUMP_FORWARD_CYCLES = 72
+PUMP_REVERSE_CYCLES = 64
 CORNER_FOR_LOOP = "tt"
 # The line runs are counted until MON_GO first rises after the window, which the deck presets,
 # so that search ends on a failed measure.
@@ -156,7 +158,7 @@ def monitor_offset(env, edge_n, edge_p, span_ps=600.0, copies=25):
 
 def pump_curves(env, stimulus, leakage):
     first_cycle = round((stimulus.en_us + PUMP_FIRST_US) * 1e3 / stimulus.period_ns)
-    schedule = decks.pump_schedule(first_cycle, PUMP_CYCLES, PUMP_CYCLES)
+    schedule = decks.pump_schedule(first_cycle, PUMP_FORWARD_CYCLES, PUMP_REVERSE_CYCLES)
     names = [f"{well}_{when}_{index}" for well in "pn" for when in ("before", "after")
              for index in range(len(schedule))]
     figures = spice.run(

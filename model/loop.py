@@ -14,8 +14,8 @@ class Stimulus:
     capture_ps: float
     ramp_us: float = 1.5
     en_us: float = 2.97
-    window_us: tuple = (9.0, 11.0)
-    stop_us: float = 11.1
+    window_us: tuple = (8.0, 10.0)
+    stop_us: float = 10.1
     period_ns: float = 100.0
 
     @classmethod

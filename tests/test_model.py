@@ -306,3 +306,48 @@ def test_expected_measure_failure_is_tolerated_and_no_other():
         spice.check_log(text)
     with pytest.raises(spice.SimulationError):
         spice.check_log("Error: measure  dtk  (TRIG) : out of interval\n", may_fail=("tgo",))
+
+
+# The controller against its RTL in Icarus, on fixed-seed random inputs
+
+def test_controller_matches_the_rtl(tmp_path):
+    import random
+    import shutil
+    import subprocess
+
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is missing"
+    generator = random.Random(7)
+    cycles = 400
+    vectors = []
+    for k in range(cycles):
+        # EN drops once in the middle, so that the reset is checked twice
+        en = int(3 <= k < 200 or k >= 206)
+        lock_hunting = (k // 3) % 2 if k < 300 else generator.randint(0, 1)
+        done = generator.random() < 0.7
+        vectors.append((en, lock_hunting, int(done), int(done and generator.random() < 0.5),
+                        int(generator.random() < 0.1), int(generator.random() < 0.1)))
+    (tmp_path / "vectors.txt").write_text("".join("".join(map(str, v)) + "\n" for v in vectors))
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), str(CASES / "ctrl_vectors_tb.sv"),
+                    str(ROOT / "rtl" / "krebb_ctrl.sv")], check=True)
+    printed = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], cwd=tmp_path, check=True,
+                             capture_output=True, text=True).stdout
+    rtl = [line.split() for line in printed.splitlines() if line[:1].isdigit()]
+    assert len(rtl) == cycles
+
+    controller = Controller()
+    previous = (0, 0, 0, 0, 0, 0)
+    for k in range(cycles):
+        en, rep_late, done, nslow, lim_p, lim_n = previous
+        controller.set_en(en)
+        controller.rising_edge()
+        p = controller.pulses()
+        controller.falling_edge(rep_late, done, nslow, lim_p, lim_n)
+        s = controller.state
+        rst = controller.rst_n
+        model = (f"{p.pw_up}{p.pw_dn}{p.nw_up}{p.nw_dn}{p.fine}",
+                 f"{s.mon_go if rst else 0}{s.lock if rst else 0}")
+        assert tuple(rtl[k][1:]) == model, f"cycle {k}"
+        previous = vectors[k]
+    assert any(line[2][1] == "1" for line in rtl), "the vectors never reached lock"
+    assert any(line[1][0] == "1" for line in rtl) and any(line[1][3] == "1" for line in rtl)

@@ -27,6 +27,11 @@ well voltages partway through the pump pulse that runs with them, since MON_GO r
 same falling edge that starts the pulse. A measured pump step spans 56 ns, and the leakage over
 that time is added back before the fit.
 
+The replica arbiter's offset is measured in place, with the replica driving it, because a
+replay of its input edges from ideal sources put the turn 10 ps away from the in-place one at
+tt (+13.5 against +3.7 ps). The drawn core can't be driven that way, so the monitor arbiter's
+offset comes from a replay, where an error of that size is under 0.1% of a line delay.
+
 The line delays need the history term because the line edges kick the monitor biases. A line
 launched 400 ns after the previous one runs faster than one from idle, and the copies settle
 over about ten launches (the N-line from 27.5 to 22.4 ns at tt, VPW 0.26 V). A five-copy run that
@@ -43,7 +48,9 @@ monitor balance from the line runs that start in it, and the settling of the lat
 zone can't be switched off, so its run is the base: one step size for every leg (the mean at
 0.25 V), no arbiter offsets, no leakage, and balance steps kept from the replica. Each other
 term is the base with one source turned on, less the base. These runs lock later than the full
-model, so their window is 10 us later.
+model, so their window is 10 us later. Note that a term smaller than what one fine step does to
+the replica can read zero, because the dead zone then parks the loop on the same step with the
+term or without it. The replica offset at ss (10.8 ps, 0.11%) reads zero for that reason.
 
 ## Temperature
 
