@@ -1,17 +1,4 @@
-"""Command bench `model`: block runs at the corner, the fitted curves, the model, and at tt the loop.
-
-Every parameter of the model comes from a block run below, at the same corner in the same run:
-
-| Parameter | Block run |
-|---|---|
-| replica delay against both wells, D0 | replica: six copies of LAUNCH buffer, replica and arbiter |
-| replica arbiter offset | replica_arbiter: copies at the middle wells with CAPTURE moved in steps |
-| monitor line delays against both wells | monitor: five copies of krebb_ref and krebb_core, four launches |
-| shift of the line delays with the launch history | monitor_history: one copy from the supply ramp on |
-| monitor arbiter offset | arbiters: krebb_arbiter on the line edges of the monitor run, replayed |
-| pump steps, forward and reverse, coarse and fine, and the limit trips | pump: both drivers with krebb_ref and the domain |
-| well leakage and capacitance | leakage: the domain load alone |
-"""
+"""Command bench `model`: block runs, fitted curves and the model at one corner, and at tt the loop."""
 
 import math
 import os
@@ -201,6 +188,15 @@ def leakage_curves(env):
 
 # The whole bench
 
+# Every parameter of the model comes from a block run at this corner, in this run:
+#
+#   replica delay against both wells, D0     replica: six copies of LAUNCH buffer, replica, arbiter
+#   replica arbiter offset                   replica_arbiter: middle wells, CAPTURE moved in steps
+#   line delays against both wells           monitor: five copies of krebb_ref and krebb_core
+#   line delay shift with launch history     monitor_history: one copy from the supply ramp on
+#   monitor arbiter offset                   arbiters: krebb_arbiter on the replayed line edges
+#   pump steps and limit trips               pump: both drivers with krebb_ref and the domain
+#   well leakage and capacitance             leakage: the domain load alone
 def curves(env):
     replica, d0_ps = replica_curve(env)
     stimulus = Stimulus.for_replica(d0_ps)
