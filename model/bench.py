@@ -23,6 +23,7 @@ PUMP_FIRST_US = 0.5          # first pulse after EN, once the drivers' gate line
 PUMP_FORWARD_CYCLES = 72
 PUMP_REVERSE_CYCLES = 64
 CORNER_FOR_LOOP = "tt"
+SETTLED_EXTRA_US = 10.0
 # The line runs are counted until MON_GO first rises after the window, which the deck presets,
 # so that search ends on a failed measure.
 LOOP_MAY_FAIL = ("tgo", "tn_k", "tp_k")
@@ -210,6 +211,12 @@ def curves(env):
 
 
 def figures(blocks, stimulus):
+    """The model's figures over a window 10 us later than the loop run's.
+
+    The lines keep speeding up for several microseconds after EN, and at fs the model locks
+    only about 10 us after EN, so its own figures come from the later window at every corner.
+    """
+    stimulus = stimulus.later(SETTLED_EXTRA_US)
     run = simulate(blocks, stimulus)
     vpw, vnw = run.mean_wells()
     result = {
@@ -226,7 +233,7 @@ def figures(blocks, stimulus):
     result["lock_err_pct"] = run.lock_error_pct()
     result["mon_diff_pct"] = run.monitor_balance_pct()
     result["settle_us"] = run.settle_us()
-    for term, value in budget(blocks, stimulus).items():
+    for term, value in budget(blocks, stimulus, extra_us=SETTLED_EXTRA_US).items():
         result[f"budget_{term}_pct"] = value
     for well in "pn":
         for fine, leg in ((False, "coarse"), (True, "fine")):
@@ -256,7 +263,16 @@ def main():
                     print(f"loop_{name} = {loop[name]:.6g}")
             if loop["locked"] != 1:
                 raise ValueError("the transistor loop does not hold lock over the window")
-            print(f"vpw_err_mv = {1e3 * (model['vpw_v'] - loop['vpw_lock_v']):.4g}")
+
+            # the model over the transistor run's own window, for the comparison
+            short = simulate(blocks, stimulus)
+            if not short.locked:
+                raise ValueError("the model does not hold lock over the loop run's window")
+            vpw, vnw = short.mean_wells()
+            print(f"model_loop_window_vpw_v = {vpw:.6g}")
+            print(f"model_loop_window_vnw_v = {vnw:.6g}")
+            print(f"model_loop_window_lock_err_pct = {short.lock_error_pct():.6g}")
+            print(f"vpw_err_mv = {1e3 * (vpw - loop['vpw_lock_v']):.4g}")
     except (spice.SimulationError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

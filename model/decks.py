@@ -184,20 +184,21 @@ def arbiters(header, netlist, vdd, groups, copies=51):
     lines = [_header("arbiter decisions on replayed input edges", header, netlist), f"Vdd vdd 0 {vdd}"]
     stop = 0.0
     for tag, edge_a, edge_b, span_ps, vpb, vnb, load_a, load_b in groups:
-        # both edges moved so that the earlier one starts near 1 ns, which keeps the run short
-        start = min(edge_a[0] - (edge_a[1] - edge_a[0]), edge_b[0] - (edge_b[1] - edge_b[0]))
-        move = 1.0 + span_ps * 1e-3 - start
-        edge_a = [time + move for time in edge_a]
-        edge_b = [time + move for time in edge_b]
+        # Each edge is taken about its own 50% point, and B's 50% point is placed late enough
+        # that every replayed edge starts after 1 ns, which keeps the run short.
+        middle = LEVELS.index(0.5)
+        edge_a = [time - edge_a[middle] for time in edge_a]
+        edge_b = [time - edge_b[middle] for time in edge_b]
+        centre = 1.0 + span_ps * 1e-3 - min(2 * edge_a[0] - edge_a[1], 2 * edge_b[0] - edge_b[1])
         lines += [f"V{tag}pb {tag}pb 0 {vpb}", f"V{tag}nb {tag}nb 0 {vnb}",
-                  _replay(f"V{tag}b", f"{tag}b", edge_b, 0.0, vdd)]
+                  _replay(f"V{tag}b", f"{tag}b", edge_b, centre, vdd)]
         for k in range(copies):
             skew_ps = span_ps * (2 * k / (copies - 1) - 1)
-            shift = edge_b[LEVELS.index(0.5)] - edge_a[LEVELS.index(0.5)] + skew_ps * 1e-3
+            shift = centre + skew_ps * 1e-3
             lines += [_replay(f"V{tag}a{k}", f"{tag}a{k}", edge_a, shift, vdd),
                       f"X{tag}{k} {tag}a{k} {tag}b {tag}af{k} {tag}bf{k} vdd 0 {tag}pb {tag}nb krebb_arbiter",
                       f"C{tag}af{k} {tag}af{k} 0 {load_a}", f"C{tag}bf{k} {tag}bf{k} 0 {load_b}"]
-            stop = max(stop, max(edge_a) + shift, max(edge_b))
+            stop = max(stop, max(edge_a) + shift, max(edge_b) + centre)
     lines += [".control", f"tran 10p {stop + 3:.3f}n", f"let vh = {0.5 * vdd}"]
     for tag, *_ in groups:
         for k in range(copies):

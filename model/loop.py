@@ -22,6 +22,12 @@ class Stimulus:
     def for_replica(cls, d0_ps, ratio=0.94, **timing):
         return cls(capture_ps=ratio * d0_ps, **timing)
 
+    def later(self, extra_us):
+        """The same run with its window and its end moved later."""
+        start, stop = self.window_us
+        return dataclasses.replace(self, window_us=(start + extra_us, stop + extra_us),
+                                   stop_us=self.stop_us + extra_us)
+
 
 @dataclasses.dataclass(frozen=True)
 class Switches:
@@ -204,18 +210,17 @@ def budget(blocks, stimulus, extra_us=10.0, **options):
     """Lock error in percent of the capture time for each error source alone.
 
     Step dither with the dead zone cannot be switched off, so it is the base: matched pump legs,
-    no offsets, no leakage, and balance steps kept from the replica. Each other term is the
-    base with that source turned on, less the base. Some of these runs acquire more slowly
-    than the loop itself, so their window comes extra_us later.
+    no offsets and no leakage, balance steps reaching the replica as they do. Each other term is
+    the base with that source turned on, less the base, and the interaction term is the base
+    less a run whose balance steps are kept from the replica. Some of these runs acquire more
+    slowly than the loop itself, so their window comes extra_us later.
     """
-    start, stop = stimulus.window_us
-    stimulus = dataclasses.replace(stimulus, window_us=(start + extra_us, stop + extra_us),
-                                   stop_us=stimulus.stop_us + extra_us)
-    base = Switches(offsets=False, pump="matched", interaction=False, leakage=False)
+    stimulus = stimulus.later(extra_us)
+    base = Switches(offsets=False, pump="matched", interaction=True, leakage=False)
     runs = {
         "dither": base,
         "offset": dataclasses.replace(base, offsets=True),
-        "interaction": dataclasses.replace(base, interaction=True),
+        "interaction": dataclasses.replace(base, interaction=False),
         "mismatch": dataclasses.replace(base, pump="real"),
         "leakage": dataclasses.replace(base, leakage=True),
     }
@@ -223,7 +228,13 @@ def budget(blocks, stimulus, extra_us=10.0, **options):
     for term, switches in runs.items():
         run = simulate(blocks, stimulus, switches, **options)
         if not run.locked:
-            raise ValueError(f"the model does not lock with {term} alone")
+            raise ValueError(f"the model does not lock in the budget's {term} run")
         errors[term] = run.lock_error_pct()
-    terms = {term: errors[term] - (errors["dither"] if term != "dither" else 0.0) for term in TERMS}
-    return terms
+    dither = errors["dither"]
+    return {
+        "offset": errors["offset"] - dither,
+        "dither": dither,
+        "interaction": dither - errors["interaction"],
+        "mismatch": errors["mismatch"] - dither,
+        "leakage": errors["leakage"] - dither,
+    }

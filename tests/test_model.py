@@ -351,3 +351,23 @@ def test_controller_matches_the_rtl(tmp_path):
         previous = vectors[k]
     assert any(line[2][1] == "1" for line in rtl), "the vectors never reached lock"
     assert any(line[1][0] == "1" for line in rtl) and any(line[1][3] == "1" for line in rtl)
+
+
+def test_replayed_edges_meet_at_their_middles_whatever_their_lead():
+    import re
+    from model import decks
+
+    # the N-line 45 ns behind the P-line, as at fs, with its slower edge
+    edge_n = [80.0 + 0.2 * k for k in range(9)]
+    edge_p = [35.0 + 0.07 * k for k in range(9)]
+    deck = decks.arbiters("header", "netlist", 1.6, [("m", edge_n, edge_p, 600.0, 0.2, 1.4, "2f", "7f")], copies=5)
+
+    def middle(node):
+        line = next(line for line in deck.splitlines() if line.startswith(f"V{node} "))
+        points = [float(value) for value in re.findall(r"([-0-9.]+)n", line)]
+        assert min(points) >= 0.0
+        return points[1 + decks.LEVELS.index(0.5) + 1]
+
+    assert middle("ma2") == pytest.approx(middle("mb"))
+    assert middle("ma4") - middle("mb") == pytest.approx(0.6)
+    assert middle("ma0") - middle("mb") == pytest.approx(-0.6)

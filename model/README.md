@@ -43,14 +43,17 @@ copy gives the shift against time.
 `simulate(blocks, stimulus)` returns every cycle. Its window gives the same figures as the loop
 bench: the wells averaged over the window, the lock error from every other rising edge, the
 monitor balance from the line runs that start in it, and the settling of the later well to 90%.
+The bench's short transistor run ends at 10.1 us, and at tt the model is compared with it over
+its own window (8 to 10 us). The lines are still speeding up then, and at fs the model locks
+only about 10 us after EN, so the model's own figures come from a window 10 us later at every
+corner.
 
 `budget(blocks, stimulus)` splits the lock error among five sources. Step dither with the dead
 zone can't be switched off, so its run is the base: one step size for every leg (the mean at
-0.25 V), no arbiter offsets, no leakage, and balance steps kept from the replica. Each other
-term is the base with one source turned on, less the base. These runs lock later than the full
-model, so their window is 10 us later. Note that a term smaller than what one fine step does to
-the replica can read zero, because the dead zone then parks the loop on the same step with the
-term or without it. The replica offset at ss (10.8 ps, 0.11%) reads zero for that reason.
+0.25 V), no arbiter offsets and no leakage. Each other term is the base with one source turned
+on, less the base, and the interaction term is the base less a run whose balance steps are kept
+from the replica. Note that a term smaller than what one fine step does to the replica can read
+zero, because the dead zone then parks the loop on the same step with the term or without it.
 
 ## Temperature
 
