@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import decks, spice
 from .blocks import FORWARD, REVERSE, Blocks, Leakage, Line, Monitor, Pump, Replica
-from .loop import Stimulus, TERMS, budget, simulate
+from .loop import Stimulus, budget, simulate
 
 MIDDLE = 0.225
 REPLICA_POINTS = [(MIDDLE, MIDDLE), (0.0, 0.0), (0.0, MIDDLE), (0.45, MIDDLE), (MIDDLE, 0.0), (MIDDLE, 0.45)]
