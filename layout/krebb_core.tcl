@@ -60,12 +60,12 @@ set devices {
   p_outputn    n     0.42  0.15  1      1      pout        p_fall2     VSS
   p_outputp    p     0.84  0.15  1      1      pout        p_fall2     VDD
 
-  a_pa         p     0.42  1     1      1      a_latch_a   nout        VDD
-  a_na         n     2     1     1      1      a_latch_a   nout        a_stack_a
+  a_pa         p     0.42  0.5   1      1      a_latch_a   nout        VDD
+  a_na         n     1     0.5   1      1      a_latch_a   nout        a_stack_a
   a_pfa        p     1     0.15  1      1      a_latch_a   a_latch_b   VDD
   a_nfa        n     1     0.3   1      1      a_stack_a   a_latch_b   VSS
-  a_pb         p     0.42  1     1      1      a_latch_b   pout        VDD
-  a_nb         n     2     1     1      1      a_latch_b   pout        a_stack_b
+  a_pb         p     0.42  0.5   1      1      a_latch_b   pout        VDD
+  a_nb         n     1     0.5   1      1      a_latch_b   pout        a_stack_b
   a_pfb        p     1     0.15  1      1      a_latch_b   a_latch_a   VDD
   a_nfb        n     1     0.3   1      1      a_stack_b   a_latch_a   VSS
   a_poa        p     0.42  0.15  1      1      nfirst      a_latch_a   a_latch_b

@@ -210,36 +210,44 @@ def curves(env):
     return blocks, stimulus
 
 
+def block_figures(blocks, stimulus):
+    """Figures of the fitted blocks alone, printed even when the loop model does not lock."""
+    result = {
+        "d0_ps": blocks.replica.d0_ps,
+        "capture_ps": stimulus.capture_ps,
+        "replica_offset_ps": blocks.replica_offset_ps,
+        "monitor_offset_ns": blocks.monitor_offset_ns,
+    }
+    for well in "pn":
+        for fine, leg in ((False, "coarse"), (True, "fine")):
+            result[f"step_{leg}_{well}_mv"] = blocks.pump_step_mv(well, FORWARD, fine, 0.25)
+            result[f"step_{leg}_{well}_rev_mv"] = blocks.pump_step_mv(well, REVERSE, fine, 0.25)
+        result[f"fine_ratio_{well}"] = result[f"step_fine_{well}_mv"] / result[f"step_coarse_{well}_mv"]
+        result[f"limit_{well}_v"] = blocks.limit_v[well]
+    return result
+
+
 def figures(blocks, stimulus):
-    """The model's figures over a window 10 us later than the loop run's.
+    """The model's figures over a window 10 us later than the loop run's; only `locked` without lock.
 
     The lines keep speeding up for several microseconds after EN, and at fs the model locks
     only about 10 us after EN, so its own figures come from the later window at every corner.
     """
     stimulus = stimulus.later(SETTLED_EXTRA_US)
     run = simulate(blocks, stimulus)
+    if not run.locked:
+        return {"locked": 0}
     vpw, vnw = run.mean_wells()
     result = {
-        "locked": run.locked,
+        "locked": 1,
         "vpw_v": vpw,
         "vnw_v": vnw,
-        "d0_ps": blocks.replica.d0_ps,
-        "capture_ps": stimulus.capture_ps,
-        "replica_offset_ps": blocks.replica_offset_ps,
-        "monitor_offset_ns": blocks.monitor_offset_ns,
+        "lock_err_pct": run.lock_error_pct(),
+        "mon_diff_pct": run.monitor_balance_pct(),
+        "settle_us": run.settle_us(),
     }
-    if not run.locked:
-        raise ValueError("the model does not hold lock over the window")
-    result["lock_err_pct"] = run.lock_error_pct()
-    result["mon_diff_pct"] = run.monitor_balance_pct()
-    result["settle_us"] = run.settle_us()
     for term, value in budget(blocks, stimulus, extra_us=SETTLED_EXTRA_US).items():
         result[f"budget_{term}_pct"] = value
-    for well in "pn":
-        for fine, leg in ((False, "coarse"), (True, "fine")):
-            result[f"step_{leg}_{well}_mv"] = blocks.pump_step_mv(well, FORWARD, fine, 0.25)
-            result[f"step_{leg}_{well}_rev_mv"] = blocks.pump_step_mv(well, REVERSE, fine, 0.25)
-        result[f"limit_{well}_v"] = blocks.limit_v[well]
     return result
 
 
@@ -248,6 +256,8 @@ def main():
     env["folder"].mkdir(parents=True, exist_ok=True)
     try:
         blocks, stimulus = curves(env)
+        for name, value in block_figures(blocks, stimulus).items():
+            print(f"model_{name} = {value:.6g}")
         model = figures(blocks, stimulus)
         for name, value in model.items():
             print(f"model_{name} = {value:.6g}")
@@ -266,13 +276,15 @@ def main():
 
             # the model over the transistor run's own window, for the comparison
             short = simulate(blocks, stimulus)
-            if not short.locked:
-                raise ValueError("the model does not hold lock over the loop run's window")
-            vpw, vnw = short.mean_wells()
-            print(f"model_loop_window_vpw_v = {vpw:.6g}")
-            print(f"model_loop_window_vnw_v = {vnw:.6g}")
-            print(f"model_loop_window_lock_err_pct = {short.lock_error_pct():.6g}")
-            print(f"vpw_err_mv = {1e3 * (vpw - loop['vpw_lock_v']):.4g}")
+            print(f"model_loop_window_locked = {int(short.locked)}")
+            if short.locked:
+                vpw, vnw = short.mean_wells()
+                print(f"model_loop_window_vpw_v = {vpw:.6g}")
+                print(f"model_loop_window_vnw_v = {vnw:.6g}")
+                print(f"model_loop_window_lock_err_pct = {short.lock_error_pct():.6g}")
+                print(f"vpw_err_mv = {1e3 * (vpw - loop['vpw_lock_v']):.4g}")
+            else:
+                print("note: the model does not hold lock over the loop run's window, so vpw_err_mv is not printed")
     except (spice.SimulationError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

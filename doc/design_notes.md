@@ -102,11 +102,21 @@ At 1.4 V and 0 C, with the inputs within 35 ps of each other, both arbiter outpu
 over 10 ns. Vtn + |Vtp| (about 0.66 + 0.75 V) is close to VDD there, and a 0.42 um feedback PMOS
 left the latch almost no gain. The feedback PMOS is now 1/0.15.
 
-## Arbiter: offset
+## Arbiter: offset and power
 
-A 1/1 input NMOS gave 11.8 ps rms of offset (40 mismatch copies, tt), most of it from that device.
-The input NMOS is now 2/1 with the feedback NMOS at L = 0.3, for 6.1 ps at tt. At ss it is 11.0 ps,
-still over the 10 ps budget.
+A 1/1 input NMOS gave 11.8 ps rms of offset (40 mismatch copies, tt), most of it from that device,
+and a 2/1 input NMOS with the feedback NMOS at L = 0.3 gave 6.1 ps at tt and 11.0 ps at ss. Those
+runs were made outside the committed benches, with slower input edges than the loop gives.
+
+The arbiter bench now measures the offset by bisection of the input skew with 100 ps edges, about
+the 72 ps (10 to 90%) that krebb_inbuf gives the replica arbiter, and the power at 10 MHz with both
+inputs driven by input buffers 20 ps apart, as in lock. With the 2/1 input NMOS and 0.42/1 input
+PMOS it gave 1.44 ps sigma (30 samples, tt) and 0.729 uW against the 0.5 uW budget. At these edges
+a few millivolts of trip point are under a picosecond, so the input pair was cut to 1/0.5 (NMOS)
+and 0.42/0.5 (PMOS): 0.494 uW and 1.33 ps sigma at tt (arbiter bench, schematic). At ss, 1.4 V,
+0 C the new sizes leave only skews under 0.5 ps undecided after 2.9 ns, where the old ones left
+4.2 ps undecided. The same cell is the monitor
+arbiter in krebb_core, whose layout was changed with it.
 
 ## Replica: too fast and too little body effect
 
