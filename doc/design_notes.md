@@ -332,3 +332,74 @@ shorter stack, a four-unit feed and a larger, smaller or no PMOS shunt each left
 between 71 and 75 mV in that sweep. A stack current that is flat
 over temperature would take out the 25 mV. It is not built yet, and the crossings' misses are
 listed.
+
+## Reference: a unit that is flat over temperature
+
+The triode degeneration of krebb_ref has a gate drive of about 0.65 V that falls with the
+threshold, and with the mobility it takes the unit down about 25% from 0 to 70 C. We split the
+degeneration in two. The upper part (W = 0.42, L = 8) keeps its gate on the two weak-inversion
+diodes. The lower part (two W = 0.42, L = 7.5 in series) takes its gate from a new branch, a
+stack of three W = 0.42, L = 11.2 NMOS diodes fed by two units, which runs in strong inversion
+below its zero-temperature-coefficient point. That drive rises with temperature, and with about
+a third of the resistance in the upper part the two cancel. A gate drive from the strong diode
+alone gave the opposite slope (+8 to +15%), and a low-density weak diode under it gave -25 to
+-30%. The stack is three devices because W = 0.42 at L = 20 stops the ss corner on the model's
+Pclm check.
+
+In a plain ngspice run of the reference alone after a supply ramp (1.8 V, schematic) the driver
+unit at 0, 27 and 70 C read:
+
+| Process | 0 C (nA) | 27 C (nA) | 70 C (nA) |
+|---|---|---|---|
+| tt | 65.3 | 65.1 | 64.2 |
+| ss | 59.2 | 59.3 | 59.0 |
+| ff | 70.7 | 70.1 | 68.7 |
+| sf | 60.5 | 60.5 | 59.9 |
+| fs | 69.9 | 69.4 | 68.2 |
+
+Against 75.6, 67.4 and 56.3 nA for the present reference at tt. On the benches (schematic) the
+flat unit fixed both crossings. At sf, 1.8 V, 70 C the monitor current rose from 203.6 to 239.1
+nA (bias bench) and the VPW trip from 0.397 to 0.408 V. At fs, 1.4 V, 0 C the trips fell from
+0.482 and 0.486 V to 0.471 and 0.477 V, and at ss, 1.8 V, 0 C the VDD - VNW trip fell from 0.481
+to 0.469 V (wdrv bench). At tt the 30-sample mismatch rows held (trips 0.435 to 0.473 V, coarse
+steps 9.6 to 15.6 mV). The ref bench gave units of 57.2 to 68.6 nA, 2.6 to 3.3% over supply and
+1.30 uW at tt.
+
+It was not kept, because the start got much slower. The driver unit was within 2% only 4.5,
+6.5, 4.2, 5.8 and 4.1 us after the ramp at tt, ss, ff, sf and fs (ref bench), against 1.0 to
+2.1 us today, so row ref_start at fs, which passes now, would fail. The strong-inversion share
+raises the core's loop gain. Its gate drive follows the square root of the current instead of
+its logarithm, and an error of the current now decays with a time constant of about 1.5 us
+instead of 1 us. The reference is also started by the PMOS gate line, so the kick adds the new
+branch's gate charge to bias_p.
+
+## Reference: a faster start with small mirror units
+
+The second try kept the flat core and went after the start. The ref bench at tt shows the
+current 15 to 20% high when the ramp ends, and the excess then decays with about 1 us. The
+capacitance from bias_p to VSS causes both. The load diode must charge it as the gate line
+follows the ramp, and it sets the loop's slowest pole. An extra 100 fF on bias_p moved the
+start at tt from 2.1 to 4.1 us, while 100 fF on any other core node moved it by at most 0.3 us.
+So every PMOS on bias_p became a W = 1, L = 2 unit instead of W = 2, L = 4. The start-up pull-up
+took its gate from bias_z, which stays near VSS until the core runs, so the kick fires at about
+1.1 V of the ramp at ss instead of after it, and the start-up's sense branch went, with the
+sense on the core diode's gate. A weaker kick (W = 0.42, L = 1 or 4) changed nothing.
+
+The driver unit was then within 2% 2.2, 2.8, 2.0, 2.6 and 1.8 us after the ramp at tt, ss, ff,
+sf and fs, with 2.6 to 3.2% over supply and 1.31 uW at tt (ref bench, schematic). Units of
+W = 1, L = 1 gave 1.7 us at tt with 4.2% over supply, and W = 0.5, L = 1 gave 1.5 us with 6.3%.
+A ratio of 8 instead of 4 (3.1 us) and a smaller cascode (4.4 us) were slower. The bias bench
+gave 5.6 us of settling at tt and 6.3 us at ss, against 5.2 and 4.9 us today. It was dropped,
+because the small units spread the drivers' units too far. The wdrv bench's 30-sample mismatch
+run at tt put the trips at 0.421 to 0.487 V (P) and 0.422 to 0.487 V (N) and the coarse steps
+at 8.3 to 17.5 mV (P) and 7.5 to 19.3 mV (N), so all four mismatch rows failed.
+
+## Monitor bias: what the reference can do for its settling
+
+Neither reference above brought row bias_settle nearer its 1 us. After the supply ramp the
+biases are still off by tens of millivolts, and they settle on the charge of their own
+decoupling. VBN carries 1.8 pF of MIM and about 2.5 pF of diode and sink gates, charged by four
+units (about 0.27 uA), and each VBP node carries 1.8 pF on one diode. A reference that is
+exactly on its value at the end of the ramp still leaves them there. Meeting 1 us takes under
+about 3 pF a node, including the gates (see the settling note above), which is a change to
+krebb_monbias inside the drawn krebb_core, with its layout. It has not been tried.
