@@ -396,9 +396,9 @@ at 8.3 to 17.5 mV (P) and 7.5 to 19.3 mV (N), so all four mismatch rows failed.
 
 ## Monitor bias: what the reference can do for its settling
 
-Neither reference above brought row bias_settle nearer its 1 us. After the supply ramp the
-biases are still off by tens of millivolts, and they settle on the charge of their own
-decoupling. VBN carries 1.8 pF of MIM and about 2.5 pF of diode and sink gates, charged by four
+Neither reference above brought row bias_settle nearer its 1 us, even the second, whose unit
+was within 2% about 3 us before the biases were within 2 mV. The biases settle on the charge of
+their own decoupling. VBN carries 1.8 pF of MIM and about 2.5 pF of diode and sink gates, charged by four
 units (about 0.27 uA), and each VBP node carries 1.8 pF on one diode. A reference that is
 exactly on its value at the end of the ramp still leaves them there. Meeting 1 us takes under
 about 3 pF a node, including the gates (see the settling note above), which is a change to
