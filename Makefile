@@ -90,6 +90,29 @@ plot-balance: venv
 	$(VENV)/bin/pip install -q -r requirements-plot.txt
 	$(PYTHON) tools/plot_datasheet.py balance --balance $(SIGNOFF_RUN)/krebb_core/spec/balance --output doc/balance_histogram.png
 
+# Loop model records (outside CI), each from model_curves runs of tools/records.toml in
+# build/records/model; MODEL_REUSE=1 reads the curves of earlier runs there instead of simulating
+MODEL_RUNS := $(BUILD)/records/model
+MODEL_FLAGS = --runs $(MODEL_RUNS) $(if $(MODEL_REUSE),--reuse)
+MODEL_NOTE = $(if $(MODEL_REUSE), MODEL_REUSE=1)
+RAMP_CORNERS ?= tt
+LOOP_RUN ?=
+
+model-budget: layout venv
+	$(PYTHON) tools/model_records.py $(MODEL_FLAGS) --command "make model-budget$(MODEL_NOTE)" budget
+
+model-ramp: layout venv
+	$(VENV)/bin/pip install -q -r requirements-plot.txt
+	$(PYTHON) tools/model_records.py $(MODEL_FLAGS) --command "make model-ramp$(MODEL_NOTE) RAMP_CORNERS='$(RAMP_CORNERS)'" \
+	  ramp --corners $(RAMP_CORNERS)
+
+# Capture sweep, balance point against temperature, noise and datasheet curves at tt; LOOP_RUN names a
+# sign-off run's loop folder (build/signoff/krebb/spec/loop) for the transistor points
+model-records: layout venv
+	$(VENV)/bin/pip install -q -r requirements-plot.txt
+	$(PYTHON) tools/model_records.py $(MODEL_FLAGS) --command "make model-records$(MODEL_NOTE)$(if $(LOOP_RUN), LOOP_RUN=$(LOOP_RUN))" \
+	  records $(if $(LOOP_RUN),--loop $(LOOP_RUN))
+
 test: venv
 	$(PYTHON) -m pytest -q tests
 
