@@ -246,7 +246,14 @@ def figures(blocks, stimulus):
         "mon_diff_pct": run.monitor_balance_pct(),
         "settle_us": run.settle_us(),
     }
-    for term, value in budget(blocks, stimulus, extra_us=SETTLED_EXTRA_US).items():
+    # A budget run that does not lock leaves its terms unprinted; the committed budget table
+    # (make model-budget) records such runs.
+    try:
+        terms = budget(blocks, stimulus, extra_us=SETTLED_EXTRA_US)
+    except ValueError as error:
+        print(f"note: {error}, so the budget is not printed")
+        terms = {}
+    for term, value in terms.items():
         result[f"budget_{term}_pct"] = value
     return result
 

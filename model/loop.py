@@ -203,6 +203,9 @@ def _steps(curves, switches, wells, pulses):
     return steps
 
 
+TERMS = ("offset", "dither", "interaction", "mismatch", "leakage")
+
+
 def budget(blocks, stimulus, extra_us=10.0, **options):
     """Lock error in percent of the capture time for each error source alone.
 
