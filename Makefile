@@ -91,14 +91,15 @@ plot-balance: venv
 	$(VENV)/bin/pip install -q -r requirements-plot.txt
 	$(PYTHON) tools/plot_datasheet.py balance --balance $(SIGNOFF_RUN)/krebb_core/spec/balance --output doc/balance_histogram.png
 
-# The loop and balance benches on the schematic of krebb_core, for the datasheet's side-by-side table
-schematic-run: ctrl
-	signoff sim signoff/krebb.toml loop balance --schematic -j 3 --out $(SIGNOFF_RUN)/schematic
+# The benches that hold krebb_core, on its schematic, for the datasheet's side-by-side table
+schematic-run: ctrl venv
+	signoff sim signoff/krebb.toml loop balance model --schematic -j 2 --out $(SIGNOFF_RUN)/schematic
 
 datasheet-table: venv
 	$(PYTHON) tools/datasheet_table.py \
 	  --drawn $(SIGNOFF_RUN)/krebb/spec/values.csv $(SIGNOFF_RUN)/krebb_core/spec/values.csv \
-	  --schematic $(SIGNOFF_RUN)/schematic/spec/values.csv --document doc/datasheet.md
+	  --schematic $(SIGNOFF_RUN)/schematic/spec/values.csv \
+	  --model $(SIGNOFF_RUN)/krebb/spec/model --document doc/datasheet.md
 
 # EN toggled, an unreachable capture edge and LAUNCH lost, at tt (outside CI), and its plot
 use-limits: ctrl layout venv

@@ -34,6 +34,16 @@ def _header(title, header, netlist):
     return f"krebb model: {title}\n.include {header}\n.include {netlist}\n"
 
 
+# Wells held at the subcircuit's parameters through the well load's own capacitors
+FIXED_WELLS = """Vpw pw_src 0 {vpw_set}
+Rpw pw_src VPW 1k
+Cpw VPW 0 100p
+Vnw nw_src VDD {-vnw_set}
+Rnw nw_src VNW 1k
+Cnw VNW VDD 100p
+"""
+
+
 def _replica_point(loads):
     # LAUNCH and CAPTURE buffers, the replica and the arbiter, with the top level's wire loads
     return f"""
@@ -47,13 +57,7 @@ Cw_cap CAP 0 {_cap("CAP", loads)}
 Cw_rep REP 0 {_cap("REP", loads)}
 Cw_early REP_EARLY 0 {_cap("REP_EARLY", loads)}
 Cw_late REP_LATE 0 {_cap("REP_LATE", loads)}
-Vpw pw_src 0 {{vpw_set}}
-Rpw pw_src VPW 1k
-Cpw VPW 0 100p
-Vnw nw_src VDD {{-vnw_set}}
-Rnw nw_src VNW 1k
-Cnw VNW VDD 100p
-.ends
+{FIXED_WELLS}.ends
 """
 
 
@@ -111,13 +115,7 @@ Cw_done MON_DONE 0 {_cap("MON_DONE", loads)}
 Cw_imon IMON 0 {_cap("IMON", loads)}
 Cw_idrvp IDRVP 0 {_cap("IDRVP", loads)}
 Cw_idrvn IDRVN 0 {_cap("IDRVN", loads)}
-Vpw pw_src 0 {{vpw_set}}
-Rpw pw_src VPW 1k
-Cpw VPW 0 100p
-Vnw nw_src VDD {{-vnw_set}}
-Rnw nw_src VNW 1k
-Cnw VNW VDD 100p
-.ends
+{FIXED_WELLS}.ends
 """
 
 

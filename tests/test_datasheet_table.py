@@ -35,10 +35,12 @@ def test_repeats_shown_once():
 def test_table_places_values_by_corner_and_netlist():
     drawn = datasheet_table.read_values(CASES / "values_small.csv")
     schematic = {"lock_error": {"tt": [0.25]}}
-    lines = datasheet_table.table([LOCK_ERROR, STEP], drawn, schematic, {})
+    model = {"lock_error": {"ss": [-0.75], "fs": [datasheet_table.UNLOCKED]}}
+    lines = datasheet_table.table([LOCK_ERROR, STEP], drawn, schematic, model)
     assert lines[2] == "| Lock error | -3 to 3 % | extracted | 0.5 | -1.25 |  |  |  |"
     assert lines[3] == "|  | -3 to 3 % | schematic | 0.25 |  |  |  |  |"
-    assert lines[4] == "| Coarse step | 8 to 16 mV | schematic | 9 to 12 |  |  |  |  |"
+    assert lines[4] == "|  | -3 to 3 % | model |  | -0.75 |  |  | no lock |"
+    assert lines[5] == "| Coarse step | 8 to 16 mV | schematic | 9 to 12 |  |  |  |  |"
 
 
 def test_row_without_values_says_so():
@@ -71,3 +73,34 @@ def test_splice_needs_markers_in_order():
         datasheet_table.splice(f"{datasheet_table.END}\n{datasheet_table.BEGIN}\n", ["new"])
     with pytest.raises(ValueError):
         datasheet_table.splice("no markers", ["new"])
+
+
+def write_model_logs(folder, figures_at):
+    for corner in datasheet_table.CORNERS:
+        (folder / corner).mkdir(parents=True)
+        text = figures_at.get(corner, "model_locked = 1\nmodel_lock_err_pct = 0.5\n"
+                                      "model_mon_diff_pct = -1\nmodel_settle_us = 3\n")
+        (folder / corner / "run.log").write_text(text)
+
+
+def test_model_figures_by_corner(tmp_path):
+    write_model_logs(tmp_path, {"ss": "model_locked = 1\nmodel_lock_err_pct = -0.25\n"
+                                      "model_mon_diff_pct = 2\nmodel_settle_us = 7.5\n",
+                                "fs": "model_locked = 0\n"})
+    values = datasheet_table.model_values(tmp_path)
+    assert values["settle"]["ss"] == [7.5]
+    assert values["settle"]["tt"] == [3.0]
+    assert values["lock_error"]["ss"] == [-0.25]
+    assert values["monitor_balance"]["tt"] == [-1.0]
+    assert values["lock_error"]["fs"] == [datasheet_table.UNLOCKED]
+
+
+def test_model_locked_without_its_figure_fails(tmp_path):
+    write_model_logs(tmp_path, {"ff": "model_locked = 1\nmodel_lock_err_pct = 0.5\n"})
+    with pytest.raises(ValueError, match="no figure"):
+        datasheet_table.model_values(tmp_path)
+
+
+def test_model_log_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        datasheet_table.model_values(tmp_path)

@@ -19,7 +19,12 @@ CONFIGS = ["signoff/krebb.toml", "signoff/krebb_core.toml"]
 ON_CORE = {"loop", "balance", "model"}
 
 # Rows the model computes too: its figure in the model bench's run log
-MODEL_FIGURES = {}
+MODEL_FIGURES = {
+    "lock_error": "model_lock_err_pct",
+    "monitor_balance": "model_mon_diff_pct",
+    "settle": "model_settle_us",
+}
+UNLOCKED = "no lock"
 
 BEGIN = "<!-- table: tools/datasheet_table.py -->"
 END = "<!-- end of table -->"
@@ -60,6 +65,8 @@ def corner_of(where):
 
 def cell_text(found):
     """One value, or the span of several (a mismatch run's bounds or samples)."""
+    if UNLOCKED in found:
+        return UNLOCKED
     shown = sorted({f"{value:.4g}" for value in found}, key=float)
     if len(shown) <= 1:
         return "".join(shown)
@@ -111,16 +118,25 @@ def table(specs, drawn, schematic, model):
 
 
 def model_values(folder):
-    """Model figures at each corner, as values.csv rows would hold them."""
+    """Model figures at each corner, as values.csv rows would hold them.
+
+    A corner where the model printed model_locked = 0 has no figures, and its cells say so.
+    """
     from early_figures import parse_run_log
     values = {}
-    for row, figure in MODEL_FIGURES.items():
-        for corner in CORNERS:
-            log = Path(folder) / corner / "run.log"
-            figures = parse_run_log(log.read_text(errors="replace"))
-            if figure not in figures:
+    for corner in CORNERS:
+        log = Path(folder) / corner / "run.log"
+        figures = parse_run_log(log.read_text(errors="replace"))
+        if "model_locked" not in figures:
+            raise ValueError(f"{log}: no figure model_locked")
+        for row, figure in MODEL_FIGURES.items():
+            if figures["model_locked"] == 0:
+                found = [UNLOCKED]
+            elif figure in figures:
+                found = [figures[figure]]
+            else:
                 raise ValueError(f"{log}: no figure {figure}")
-            values.setdefault(row, {})[corner] = [figures[figure]]
+            values.setdefault(row, {})[corner] = found
     return values
 
 
@@ -146,7 +162,7 @@ def main(argv=None):
         drawn.update(read_values(path))
     for path in arguments.schematic:
         schematic.update(read_values(path))
-    model = model_values(arguments.model) if MODEL_FIGURES else {}
+    model = model_values(arguments.model) if arguments.model else {}
     document = Path(arguments.document)
     document.write_text(splice(document.read_text(), table(rows(), drawn, schematic, model)))
     return 0
