@@ -17,13 +17,13 @@ Xdiode_p1a VDD VDD p1mid p1mid sky130_fd_pr__nfet_01v8 W=32.6 L=12.3 as=9.454 ad
 Xdiode_p1b p1mid p1mid VBP1 VBP1 sky130_fd_pr__nfet_01v8 W=32.6 L=12.3 as=9.454 ad=9.454 ps=65.78 pd=65.78  $ 400 um^2, isolated P-well on its source
 Xdiode_p2 VBP2 VBP2 VDD VDD sky130_fd_pr__pfet_01v8 W=53.9 L=14.9 as=15.631 ad=15.631 ps=108.38 pd=108.38  $ 800 um^2, N-well on VDD; W/L sets the P-line speed
 
-* start-up boost
-* The follower lifts VBN during the ramp while the sinks are still off and VBP1 sits near VDD.
-* Once the sinks pull VBP1 down to its value, the follower is below threshold.
-Xboost VDD VBP1 VBN VSS sky130_fd_pr__nfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ long, so it leaks little at ff where VBP1 sits 0.46 V above VBN
-
 * decoupling
-* VBN and VBP1 settle on their gates alone. VBP2 keeps its unit against the VBP2 diode's own
-* gate capacitance to VDD, which would otherwise hold it near VDD during the ramp.
-Xdecap_p2 VBP2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, about the diode's 1.7 pF to VDD
+* Each capacitor returns to the rail that its diodes pull away from, so the diodes charge it
+* at full current when the supply comes up. On VBN that also lifts the sinks' gates during the
+* ramp, so they pull the VBP nodes down early. With one 1.8 pF unit a node the kicks of a
+* launch reach 15 to 60 mV, yet they moved the flip point at tt by only about 1 mV of VPW
+* against four units, which settle slower.
+Xdecap_n VBN VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, with 2.5 pF of diode and sink gates
+Xdecap_p1 VBP1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF
+Xdecap_p2 VBP2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF
 .ends krebb_monbias
