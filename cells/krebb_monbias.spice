@@ -17,12 +17,13 @@ Xdiode_p1a VDD VDD p1mid p1mid sky130_fd_pr__nfet_01v8 W=32.6 L=12.3 as=9.454 ad
 Xdiode_p1b p1mid p1mid VBP1 VBP1 sky130_fd_pr__nfet_01v8 W=32.6 L=12.3 as=9.454 ad=9.454 ps=65.78 pd=65.78  $ 400 um^2, isolated P-well on its source
 Xdiode_p2 VBP2 VBP2 VDD VDD sky130_fd_pr__pfet_01v8 W=53.9 L=14.9 as=15.631 ad=15.631 ps=108.38 pd=108.38  $ 800 um^2, N-well on VDD; W/L sets the P-line speed
 
-* start-up transfer
-* During the ramp the sinks are still off, so VBP1 and VBP2 sit near VDD and VBN lags. The
-* device then moves charge from VBP2 down into VBN, which helps both. It turns off once the
-* sinks pull VBP1 down to its value.
-Xtransfer VBP2 VBP1 VBN VSS sky130_fd_pr__nfet_01v8 W=2 L=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ about 1 uA at the start, under 1 nA at tt once settled
-
-* no decoupling
-* Each bias settles on its own gates, which speeds it at the cost of larger line kicks.
+* decoupling
+* Each capacitor returns to the rail that its diodes pull away from, so the diodes charge it
+* at full current when the supply comes up. On VBN that also lifts the sinks' gates during the
+* ramp, so they pull the VBP nodes down early. With one 1.8 pF unit a node the kicks of a
+* launch reach 15 to 60 mV, yet they moved the flip point at tt by only about 1 mV of VPW
+* against four units, which settle slower.
+Xdecap_n VBN VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF, with 2.5 pF of diode and sink gates
+Xdecap_p1 VBP1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF
+Xdecap_p2 VBP2 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30  $ 1.8 pF
 .ends krebb_monbias
