@@ -413,3 +413,51 @@ units (about 0.27 uA), and each VBP node carries 1.8 pF on one diode. A referenc
 exactly on its value at the end of the ramp still leaves them there. Meeting 1 us takes under
 about 3 pF a node, including the gates (see the settling note above), which is a change to
 krebb_monbias inside the drawn krebb_core, with its layout. It has not been tried.
+
+## Monitor bias: start-up aids in place of decoupling
+
+We tried twice more to bring row bias_settle to 1 us inside krebb_monbias, and kept neither. The
+MIM on VBN is the first suspect, because its ramp current (about 0.3 uA at tt) leaves VBN about
+40 mV high when the ramp ends. Both attempts take it off and replace the precharge it gave with a
+device that conducts only while the sinks are still off.
+
+1. A follower from VDD into VBN (W = 1, L = 8) with its gate on VBP1, and no MIM on VBN or VBP1.
+   VBP2 kept its 1.8 pF to VSS against the 1.7 pF that its diode's gate holds to VDD. VBP1 stays
+   near VDD until the sinks run, so the follower lifts VBN early and turns off as VBP1 comes down.
+2. No MIM at all, and an NMOS (W = 2, L = 4) from VBP2 into VBN with its gate on VBP1. During the
+   ramp it moves the charge that holds VBP2 near VDD into VBN, which helps both nodes, and it
+   turns off in the same way.
+
+Row bias_settle on the bias bench (schematic, runs build/signoff/bias_base, bias_try1 and
+bias_try2), with the floor that krebb_ref alone sets (explained below):
+
+| Corner | Today (us) | Attempt 1 (us) | Attempt 2 (us) | Reference floor (us) |
+|---|---|---|---|---|
+| tt | 5.20 | 3.37 | 2.78 | 1.28 |
+| ss | 4.90 | 6.45 | 2.56 | 0.96 |
+| ff | 6.43 | 4.30 | 3.58 | 1.94 |
+| sf | 5.91 | 4.29 | 3.69 | 1.91 |
+| fs | 4.72 | 2.63 | 1.86 | 0.84 |
+
+The other rows of the bias bench held. The kicks grew, on VBP1 to 54 to 116 mV against 26 to 58
+mV today and on VBN to 19 to 21 mV against 14 to 17 mV, and in attempt 2 on VBP2 to 46 to 54 mV
+against 30 to 35 mV. Both devices still conduct a little at ff, where VBP1 sits 0.46 V above VBN,
+and lift VBN there by 0.4 mV (attempt 1) and 0.9 mV (attempt 2). Attempt 1 is slower than today
+at ss, because the reference reaches half its current only 8.7 us into the 1.4 V ramp and VBP2 is
+then still near VDD.
+
+Two limits lie outside the capacitors. The gates on VBN are about twice the 2.5 pF estimated
+above. An AC run of the cell alone at its operating point with no MIM gives 5.0 pF on VBN and a
+time constant of 0.8 to 1.0 us over the corners, since 0.27 uA in weak inversion gives the diode
+only about 6 uS. VBN must therefore be within a few mV when the ramp ends, and for a change of the
+current VDD - VBP1 moves 1.9 times as much as VBN. The reference also has a tail of its own. Run
+alone into a fixed 0.52 V after the same ramp, its IMON current is still 3.3, 2.5, 4.9, 5.9 and
+2.0% high 1 us after the ramp at tt, ss, ff, sf and fs, and VDD - VBP1 moves about 0.85 mV per 1%
+of current (0.95 mV at ff). A bias with no delay at all would stay more than 2 mV off for the
+times in the last column, beyond 1 us at tt, ff and sf. A follower that drives VBN harder does not
+help within the 1.5 uW budget, because its current, and so its transconductance, can at most
+double the diode's.
+
+So row bias_settle cannot be met in krebb_monbias until krebb_ref is within about 2% 1 us after
+the ramp, which is row ref_start, and VBN's gates then still call for a start that leaves VBN
+within a few mV at the end of the ramp.
