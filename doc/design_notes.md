@@ -412,7 +412,7 @@ their own decoupling. VBN carries 1.8 pF of MIM and about 2.5 pF of diode and si
 units (about 0.27 uA), and each VBP node carries 1.8 pF on one diode. A reference that is
 exactly on its value at the end of the ramp still leaves them there. Meeting 1 us takes under
 about 3 pF a node, including the gates (see the settling note above), which is a change to
-krebb_monbias inside the drawn krebb_core, with its layout. It has not been tried.
+krebb_monbias inside the drawn krebb_core, with its layout, and the next section tries it.
 
 ## Monitor bias: start-up aids in place of decoupling
 
