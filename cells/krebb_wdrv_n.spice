@@ -15,9 +15,9 @@ Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58
 * well under a nanoamp when cold, so matched MIM caps set its ratio during start-up and against
 * the comparator's kicks.
 Xztc_sink ztc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 mult=2  $ two units, long enough that VDD barely pulls them
-Xztc_a VDD VDD ztc_1 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ W/L 1/48 in three, about 0.8 V at two units, isolated p-well on the stack's source
-Xztc_b ztc_1 VDD ztc_2 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
-Xztc_c ztc_2 VDD ztc ztc sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_a VDD VDD ztc_1 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ W/L 1/42 in three, about 0.8 V at two units, isolated p-well on the stack's source; 1 um shorter than the P side, which keeps the held trip at fs under 0.48 V
+Xztc_b ztc_1 VDD ztc_2 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_c ztc_2 VDD ztc ztc sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
 Xztc_shunt ztc ztc VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=7 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ body on its source, a few nA, most at fs and when hot
 Xdiv_top VDD VDD ref ref sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ isolated p-well on its source, matched to the lower diode
 Xdiv_bottom ref ref ztc ztc sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ isolated p-well on its source, long so that it draws little when hot
