@@ -7,18 +7,31 @@ Xbias_feed bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 
 Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4  $ four PMOS units, large for matching
 
 * limit reference
-* Two units of krebb_ref through a long NMOS stack, halved by two matched diodes. At two units
-* the stack runs at about half its zero-temperature-coefficient density, and krebb_ref's unit
-* falls about 25% from 0 to 70 C, so the reference falls about 25 mV over that range. A PMOS
-* diode across the stack draws a few nanoamps, most where the PMOS is fast, which takes about
-* 2 mV off the reference at fs, where the slow NMOS stack sits highest. The divider carries
-* well under a nanoamp when cold, so matched MIM caps set its ratio during start-up and against
-* the comparator's kicks.
+* Two units of krebb_ref through a long NMOS stack, halved by two matched diodes. krebb_ref's
+* unit falls about 25% from 0 to 70 C, and on two units alone the reference fell about 30 mV.
+* A weak-inversion NMOS on the tap draws a current that rises with temperature and falls with
+* the NMOS threshold, and a mirror adds a multiple of it to the stack, so the stack runs harder
+* when hot and at sf, where the reference sat lowest. The boost is a positive loop through the
+* tap and is capped: without the cap it latched with the tap near 0.8 V.
+* On this side the sense works against ztc and its current comes back through a PMOS and an
+* NMOS mirror. Only a minimum-length PMOS diode leaves the sense enough drain voltage, and its
+* copies, about 1 V further from their source than the diode, carry about ten times the sensed
+* current at tt through DIBL. Their limit sets the boost when hot.
+* A PMOS diode across the stack draws a few nanoamps, most where the PMOS is fast. The divider
+* carries well under a nanoamp when cold, so matched MIM caps set its ratio during start-up and
+* against the comparator's kicks.
 Xztc_sink ztc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2 mult=2  $ two units, long enough that VDD barely pulls them
-Xztc_a VDD VDD ztc_1 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ W/L 1/42 in three, about 0.8 V at two units, isolated p-well on the stack's source; 1 um shorter than the P side, which keeps the held trip at fs under 0.48 V
-Xztc_b ztc_1 VDD ztc_2 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
-Xztc_c ztc_2 VDD ztc ztc sky130_fd_pr__nfet_01v8 W=0.5 L=7 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_a VDD VDD ztc_1 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=4 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ W/L 1/24 in three, about 0.8 V with the boost, isolated p-well on the stack's source
+Xztc_b ztc_1 VDD ztc_2 ztc sky130_fd_pr__nfet_01v8 W=0.5 L=4 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_c ztc_2 VDD ztc ztc sky130_fd_pr__nfet_01v8 W=0.5 L=4 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
 Xztc_shunt ztc ztc VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=7 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ body on its source, a few nA, most at fs and when hot
+Xboost_sense boost ref ztc ztc sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ weak inversion at the tap, 1 to 42 nA over the crossings, isolated p-well on its source
+Xboost_diode boost boost VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ minimum L for the lowest threshold, leaves the sense 0.36 V or more
+Xboost_start boost VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7  $ 0.1 pF, returned to VSS so the line starts on the conducting side
+Xboost_limit boost_head bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ about three units at most, short to keep the bias_p line light
+Xboost_copy boost_n boost boost_head VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3 mult=3  $ three copies, about ten times the sensed current at tt
+Xboost_n_diode boost_n boost_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ small, keeps the gate line light
+Xboost_sink ztc boost_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ matched to the diode
 Xdiv_top VDD VDD ref ref sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ isolated p-well on its source, matched to the lower diode
 Xdiv_bottom ref ref ztc ztc sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ isolated p-well on its source, long so that it draws little when hot
 Xdiv_cap_top VDD ref sky130_fd_pr__cap_mim_m3_1 W=11 L=11  $ 0.25 pF, matched to the lower cap
@@ -158,6 +171,9 @@ Cw_rev_nand_1 rev_nand_1 VSS 0.7f
 Cw_revc_nand_1 revc_nand_1 VSS 0.7f
 Cw_revf_nand_1 revf_nand_1 VSS 0.7f
 Cw_ztc ztc VSS 1.5f
+Cw_boost boost VSS 1.1f
+Cw_boost_head boost_head VSS 0.7f
+Cw_boost_n boost_n VSS 0.9f
 Cw_ztc_1 ztc_1 VSS 0.7f
 Cw_ztc_2 ztc_2 VSS 0.7f
 .ends

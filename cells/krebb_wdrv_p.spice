@@ -7,18 +7,25 @@ Xbias_feed bias_p IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 
 Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4  $ four PMOS units, large for matching
 
 * limit reference
-* Two units of krebb_ref through a long NMOS stack, halved by two matched diodes. At two units
-* the stack runs at about half its zero-temperature-coefficient density, and krebb_ref's unit
-* falls about 25% from 0 to 70 C, so the reference falls about 25 mV over that range. A PMOS
-* diode across the stack draws a few nanoamps, most where the PMOS is fast, which takes about
-* 2 mV off the reference at fs, where the slow NMOS stack sits highest. The divider carries
-* well under a nanoamp when cold, so matched MIM caps set its ratio during start-up and against
-* the comparator's kicks.
+* Two units of krebb_ref through a long NMOS stack, halved by two matched diodes. krebb_ref's
+* unit falls about 25% from 0 to 70 C, and on two units alone the reference fell about 30 mV.
+* A weak-inversion NMOS on the tap draws a current that rises with temperature and falls with
+* the NMOS threshold, and a mirror adds a multiple of it to the stack, so the stack runs harder
+* when hot and at sf, where the reference sat lowest. The boost is a positive loop through the
+* tap and is capped: without the cap it latched with the tap near 0.8 V.
+* A PMOS diode across the stack draws a few nanoamps, most where the PMOS is fast. The divider
+* carries well under a nanoamp when cold, so matched MIM caps set its ratio during start-up and
+* against the comparator's kicks.
 Xztc_feed ztc bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2  $ two units
-Xztc_a ztc ztc ztc_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ W/L 1/48 in three, about 0.8 V at two units
-Xztc_b ztc_1 ztc ztc_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
-Xztc_c ztc_2 ztc VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_a ztc ztc ztc_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=5.5 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ W/L 1/33 in three, about 0.8 V with the boost
+Xztc_b ztc_1 ztc ztc_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=5.5 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
+Xztc_c ztc_2 ztc VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=5.5 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ same unit, stacked for length
 Xztc_shunt VSS VSS ztc ztc sky130_fd_pr__pfet_01v8 W=2 L=7 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ body on its source, a few nA, most at fs and when hot
+Xboost_sense boost ref boost_limit VSS sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ weak inversion at the tap, 4 to 24 nA over the crossings
+Xboost_cap boost_limit IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ one unit at most, so that the loop cannot latch
+Xboost_diode boost boost VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ small, keeps the gate line light
+Xboost_copy ztc boost VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=3 mult=3  $ three copies into the stack
+Xboost_start boost VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7  $ 0.1 pF, returned to VSS so the line starts on the conducting side
 Xdiv_top ztc ztc ref ref sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ isolated p-well on its source, matched to the lower diode
 Xdiv_bottom ref ref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ long, draws little from the stack when hot
 Xdiv_cap_top ztc ref sky130_fd_pr__cap_mim_m3_1 W=11 L=11  $ 0.25 pF, matched to the lower cap
@@ -147,6 +154,8 @@ Cw_rev_nand_1 rev_nand_1 VSS 0.7f
 Cw_revc_nor_mid revc_nor_mid VSS 0.7f
 Cw_revf_nor_mid revf_nor_mid VSS 0.7f
 Cw_ztc ztc VSS 1.5f
+Cw_boost boost VSS 1.1f
+Cw_boost_limit boost_limit VSS 0.7f
 Cw_ztc_1 ztc_1 VSS 0.7f
 Cw_ztc_2 ztc_2 VSS 0.7f
 .ends
