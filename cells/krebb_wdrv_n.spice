@@ -15,7 +15,7 @@ Xbias_load bias_p bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 as=0.58 ad=0.58
 * tap and is capped: without the cap it latched with the tap near 0.8 V.
 * On this side the sense works against ztc and its current comes back through a PMOS and an
 * NMOS mirror. Only a minimum-length PMOS diode leaves the sense enough drain voltage, and its
-* copies, about 1 V further from their source than the diode, carry about ten times the sensed
+* copies, with 0.5 to 0.9 V more drain voltage than the diode, carry about ten times the sensed
 * current at tt through DIBL. Their limit sets the boost when hot.
 * A PMOS diode across the stack draws a few nanoamps, most where the PMOS is fast. The divider
 * carries well under a nanoamp when cold, so matched MIM caps set its ratio during start-up and
