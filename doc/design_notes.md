@@ -413,3 +413,64 @@ units (about 0.27 uA), and each VBP node carries 1.8 pF on one diode. A referenc
 exactly on its value at the end of the ramp still leaves them there. Meeting 1 us takes under
 about 3 pF a node, including the gates (see the settling note above), which is a change to
 krebb_monbias inside the drawn krebb_core, with its layout. It has not been tried.
+
+## Well drivers: the held limit trip
+
+With the forward pump held on, the well ramps about twice as fast as in a coarse pulse train. The
+comparator's output only starts to slew once the well has passed the reference, so at most corners a
+held trip lands 46 to 52 mV above the reference where a train lands 40 to 46 mV above it. That put
+the N driver's held trip at 0.4831 V at fs, over the plan's 0.48 V, and the P driver's just under it
+at 0.4799 and 0.4795 V at fs and ss (wdrv bench, schematic, run build/signoff/wdrv_base). At the
+crossings the held trips reached 0.4927 V (P) and 0.4938 V (N) at fs, 1.4 V, 0 C, while the plain
+trip fell to 0.397 V at sf, 1.8 V, 70 C. A spread of 95 mV does not fit the 80 mV window by any
+trim, and about 80 mV of it is the reference itself.
+
+Our first attempt shortened the N stack from L = 8 to L = 7, which takes about 6 mV off its
+reference. It met the five corners. The 30-sample mismatch run at tt put the plain trips at 0.439 to
+0.468 V (P) and 0.431 to 0.458 V (N) (run build/signoff/wdrv_a1_mm_tt), krebb_core signed off and
+the loop bench at tt met every row but the stretch power. The crossings still missed, with plain
+trips of 0.397 V (P) and 0.399 V (N) at sf, 1.8 V, 70 C and held trips of 0.4927 V (P) and 0.4874 V
+(N) at fs, 1.4 V, 0 C (run build/signoff/wdrv_a1_crossings).
+
+The second attempt, which is kept, takes most of the temperature out of the reference. A
+weak-inversion NMOS with its gate on the tap draws a current that rises with temperature and falls
+with the NMOS threshold, and a mirror adds a multiple of it to the stack. At tt the boost adds 31 nA
+(P) and 62 nA (N) to stacks of 168 and 203 nA. Note that the boost is a positive loop, because the
+sense grows exponentially with the tap that it raises. Uncapped, the P side latched with the tap
+near 0.8 V, so its sense now sits on a one-unit NMOS. On the N side the sense works against ztc, and
+only a minimum-length PMOS diode leaves it drain voltage (0.36 V or more, where an L = 0.5 diode
+left 8 to 49 mV and starved it). Its copies see 0.5 to 0.9 V more drain voltage than the diode and
+gain about ten through DIBL, so a short PMOS of about three units above them caps the boost, and
+that cap sets it when hot. A 1 uA kick of 0.5 us into either stack returns the tap within about 1.5
+us at tt, ff, and sf and fs at 1.8 V, 70 C, so we found no second operating point. The stacks were
+shortened to L = 5.5 (P) and L = 4 (N) to bring the trips back into the window. From fs, 1.4 V, 0 C
+to fs, 1.8 V, 70 C the reference now falls 11 mV (P) and 4 mV (N) instead of about 32 mV, and its
+spread over the crossings is 51 mV (P) and 55 mV (N) instead of 79 and 82 mV.
+
+Trips at the five corners, plain and then held, in V (wdrv bench, schematic, runs
+build/signoff/wdrv_base, wdrv_a1 and wdrv_a2):
+
+| Corner | VPW before | VDD - VNW before | VPW, first | VDD - VNW, first | VPW, second | VDD - VNW, second |
+|---|---|---|---|---|---|---|
+| tt | 0.4527, 0.4572 | 0.4571, 0.4603 | 0.4527, 0.4571 | 0.4487, 0.4544 | 0.4426, 0.4473 | 0.4434, 0.4503 |
+| ss | 0.4708, 0.4795 | 0.4621, 0.4704 | 0.4708, 0.4794 | 0.4565, 0.4657 | 0.4478, 0.4610 | 0.4431, 0.4523 |
+| ff | 0.4120, 0.4183 | 0.4197, 0.4225 | 0.4120, 0.4183 | 0.4108, 0.4166 | 0.4165, 0.4248 | 0.4264, 0.4341 |
+| sf | 0.4219, 0.4289 | 0.4296, 0.4362 | 0.4219, 0.4289 | 0.4237, 0.4307 | 0.4149, 0.4208 | 0.4141, 0.4238 |
+| fs | 0.4720, 0.4799 | 0.4770, 0.4831 | 0.4720, 0.4799 | 0.4733, 0.4773 | 0.4601, 0.4672 | 0.4624, 0.4678 |
+
+With the second attempt every crossing is inside the window as well. The plain trips lie within
+0.406 to 0.463 V (P) and 0.405 to 0.462 V (N), and the held trips reach at most 0.4737 V (P) and
+0.4712 V (N), both at fs, 1.4 V, 0 C (run build/signoff/wdrv_a2_crossings). That leaves about 6 mV
+at each end. In the 30-sample mismatch run at tt the plain trips lie within 0.429 to 0.453 V (P) and
+0.431 to 0.456 V (N), the held trips within 0.436 to 0.458 V and 0.435 to 0.465 V, and the coarse
+steps within 9.4 to 14.8 mV and 9.6 to 14.5 mV (run build/signoff/wdrv_a2_mm_tt). The coarse steps
+at the corners stay at 9.5 to 12.9 mV (P) and 8.8 to 12.9 mV (N).
+
+The boost costs power, 3.46 uW for both drivers idle at tt against 3.15 uW, and 3.96 against 3.05 uW
+at ff. The loop at tt draws 24.65 uW against 24.29 uW and meets every row but the stretch power, as
+before (loop bench, extracted krebb_core, runs build/signoff/loop_tt and loop_tt_a2), krebb_core
+still signs off, and the model bench at tt meets its rows with the model 4.9 mV from the transistor
+loop (run build/signoff/model_tt_a2). The N reference also follows the supply more, at tt 0.390 V at
+1.4 V against 0.402 V at 1.8 V where it was 0.402 and 0.406 V, since the copies' drain voltage, and
+with it their gain, follows VDD. A one-unit cap on the P side drawn as W = 1, L = 1 bound when hot
+and left the P trip at 0.398 V at sf, 1.8 V, 70 C, so the cap is a W = 4, L = 4 unit.
