@@ -206,35 +206,35 @@ def _steps(curves, switches, wells, pulses):
 TERMS = ("offset", "dither", "interaction", "mismatch", "leakage")
 
 
-def budget(blocks, stimulus, extra_us=10.0, **options):
-    """Lock error in percent of the capture time for each error source alone.
+def budget_errors(blocks, stimulus, extra_us=10.0, **options):
+    """Lock error in percent of each budget run, or None for a run that does not lock.
 
-    Step dither with the dead zone cannot be switched off, so it is the base: matched pump legs,
-    no offsets and no leakage, balance steps reaching the replica as they do. Each other term is
-    the base with that source turned on, less the base, and the interaction term is the base
-    less a run whose balance steps are kept from the replica. Some of these runs acquire more
-    slowly than the loop itself, so their window comes extra_us later.
+    Step dither with the dead zone cannot be switched off, so its run is the base: matched pump
+    legs, no offsets, no leakage, and balance steps kept from the replica. Every other run is the
+    base with one source on. Some of these runs acquire more slowly than the loop itself, so
+    their window comes extra_us later.
     """
     stimulus = stimulus.later(extra_us)
-    base = Switches(offsets=False, pump="matched", interaction=True, leakage=False)
+    base = Switches(offsets=False, pump="matched", interaction=False, leakage=False)
     runs = {
         "dither": base,
         "offset": dataclasses.replace(base, offsets=True),
-        "interaction": dataclasses.replace(base, interaction=False),
+        "interaction": dataclasses.replace(base, interaction=True),
         "mismatch": dataclasses.replace(base, pump="real"),
         "leakage": dataclasses.replace(base, leakage=True),
     }
     errors = {}
-    for term, switches in runs.items():
-        run = simulate(blocks, stimulus, switches, **options)
-        if not run.locked:
+    for term in TERMS:
+        run = simulate(blocks, stimulus, runs[term], **options)
+        errors[term] = run.lock_error_pct() if run.locked else None
+    return errors
+
+
+def budget(blocks, stimulus, extra_us=10.0, **options):
+    """Lock error in percent of the capture time for each error source alone: its run less the base."""
+    errors = budget_errors(blocks, stimulus, extra_us, **options)
+    for term, error in errors.items():
+        if error is None:
             raise ValueError(f"the model does not lock in the budget's {term} run")
-        errors[term] = run.lock_error_pct()
     dither = errors["dither"]
-    return {
-        "offset": errors["offset"] - dither,
-        "dither": dither,
-        "interaction": dither - errors["interaction"],
-        "mismatch": errors["mismatch"] - dither,
-        "leakage": errors["leakage"] - dither,
-    }
+    return {term: errors[term] - (dither if term != "dither" else 0.0) for term in TERMS}

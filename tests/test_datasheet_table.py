@@ -80,7 +80,7 @@ def write_model_logs(folder, figures_at):
         (folder / corner).mkdir(parents=True)
         text = figures_at.get(corner, "model_locked = 1\nmodel_lock_err_pct = 0.5\n"
                                       "model_mon_diff_pct = -1\nmodel_settle_us = 3\n")
-        (folder / corner / "run.log").write_text(text)
+        (folder / corner / "command.log").write_text(text)
 
 
 def test_model_figures_by_corner(tmp_path):

@@ -18,7 +18,7 @@ CONFIGS = ["signoff/krebb.toml", "signoff/krebb_core.toml"]
 # Benches whose decks hold the drawn krebb_core; every other bench runs schematics alone.
 ON_CORE = {"loop", "balance", "model"}
 
-# Rows the model computes too: its figure in the model bench's run log
+# Rows the model computes too: its figure in the model bench's command log
 MODEL_FIGURES = {
     "lock_error": "model_lock_err_pct",
     "monitor_balance": "model_mon_diff_pct",
@@ -125,7 +125,7 @@ def model_values(folder):
     from early_figures import parse_run_log
     values = {}
     for corner in CORNERS:
-        log = Path(folder) / corner / "run.log"
+        log = Path(folder) / corner / "command.log"
         figures = parse_run_log(log.read_text(errors="replace"))
         if "model_locked" not in figures:
             raise ValueError(f"{log}: no figure model_locked")

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 from early_figures import parse_run_log  # noqa: E402
 from model.blocks import TemperatureSet  # noqa: E402
-from model.loop import TERMS, Switches, simulate  # noqa: E402
+from model.loop import TERMS, budget_errors, simulate  # noqa: E402
 from model.record_bench import CURVES_FILE, load  # noqa: E402
 
 CONFIG = "tools/records.toml"
@@ -137,23 +137,9 @@ def budget_terms(blocks, stimulus, extra_us=10.0):
     """The runs of model.loop.budget, each term on its own, with None for a run that loses lock.
 
     model.loop.budget stops at the first term whose run does not lock, which would leave the
-    whole corner without figures, so the same runs are made here one by one.
+    whole corner without figures, so the errors of its runs are taken one by one here.
     """
-    start, stop = stimulus.window_us
-    stimulus = dataclasses.replace(stimulus, window_us=(start + extra_us, stop + extra_us),
-                                   stop_us=stimulus.stop_us + extra_us)
-    base = Switches(offsets=False, pump="matched", interaction=False, leakage=False)
-    runs = {
-        "dither": base,
-        "offset": dataclasses.replace(base, offsets=True),
-        "interaction": dataclasses.replace(base, interaction=True),
-        "mismatch": dataclasses.replace(base, pump="real"),
-        "leakage": dataclasses.replace(base, leakage=True),
-    }
-    errors = {}
-    for term, switches in runs.items():
-        run = simulate(blocks, stimulus, switches)
-        errors[term] = run.lock_error_pct() if run.locked else None
+    errors = budget_errors(blocks, stimulus, extra_us)
     terms, misses = {}, []
     for term in TERMS:
         if errors[term] is None or errors["dither"] is None:

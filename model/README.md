@@ -50,9 +50,9 @@ corner.
 
 `budget(blocks, stimulus)` splits the lock error among five sources. Step dither with the dead
 zone can't be switched off, so its run is the base: one step size for every leg (the mean at
-0.25 V), no arbiter offsets and no leakage. Each other term is the base with one source turned
-on, less the base, and the interaction term is the base less a run whose balance steps are kept
-from the replica. Note that a term smaller than what one fine step does to the replica can read
+0.25 V), no arbiter offsets, no leakage, and balance steps kept from the replica. Each other
+term is the base with one source turned on, less the base, the same runs as `make model-budget`
+makes for doc/model_budget.md. Note that a term smaller than what one fine step does to the replica can read
 zero, because the dead zone then parks the loop on the same step with the term or without it.
 
 ## Temperature
