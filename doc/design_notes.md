@@ -522,3 +522,70 @@ loop (run build/signoff/model_tt_a2). The N reference also follows the supply mo
 1.4 V against 0.402 V at 1.8 V where it was 0.402 and 0.406 V, since the copies' drain voltage, and
 with it their gain, follows VDD. A one-unit cap on the P side drawn as W = 1, L = 1 bound when hot
 and left the P trip at 0.398 V at sf, 1.8 V, 70 C, so the cap is a W = 4, L = 4 unit.
+
+## Reference: a trim on the monitor output
+
+Row monitor_current is met at the five corners but read 203.6 nA at sf, 1.8 V, 70 C. The two
+attempts above changed the core, which cost its start or the drivers' matching. The third attempt
+leaves the core and its start alone and trims only the monitor output. The unit is lowest hot and
+where the NMOS threshold is low (sf, ff), so we add a current that grows there. A minimum-length
+NMOS (W = 2, L = 0.15) with its gate on IMON sees the VBN diode's voltage, but its threshold moves
+far more with process than the long devices', so it draws 21 to 98 nA over the corners and
+crossings, most at ff and at sf when hot, against 49 nA at tt. A cascode (W = 8, L = 0.15, gate on
+IMON) holds its drain near 0.1 V. Without it the sense's DIBL followed VDD, and in an
+operating-point sweep an uncascoded version about doubled the output's change from 1.4 to 1.8 V at
+tt. A PMOS mirror of W = 1, L = 4 units (two in the diode, one in the copy) adds half the sensed
+current to IMON. A long NMOS diode on IMON (W = 2.7, L = 16.3, the VBN diode's length) takes the
+same 24 nA back at tt, so tt stays at 269.7 nA.
+
+The table gives the monitor current and the settling on the bias bench (schematic). Before is run
+build/signoff/imon_base_corners at the corners and doc/crossings.md at the crossings, whose
+monitor current and settling come from the same schematic bias. The attempt is runs imon_corners
+and imon_crossings, and run imon_try1 at sf, 1.8 V, 70 C alone gave the same 228.7 nA.
+
+| Corner | Current before (nA) | Current, trim (nA) | Settling before (us) | Settling, trim (us) |
+|---|---|---|---|---|
+| tt | 269.6 | 269.7 | 5.20 | 5.33 |
+| ss | 273.4 | 261.8 | 4.90 | 5.02 |
+| ff | 236.4 | 260.5 | 6.43 | 6.49 |
+| sf | 244.0 | 258.2 | 5.91 | 6.02 |
+| fs | 289.9 | 280.3 | 4.72 | 4.85 |
+| ss, 1.8 V, 0 C | 279.7 | 268.5 | 4.86 | 5.01 |
+| ff, 1.4 V, 70 C | 232.4 | 252.9 | 6.53 | 6.54 |
+| tt, 1.4 V, 27 C | 264.9 | 263.6 | 5.35 | 5.45 |
+| sf, 1.4 V, 0 C | 271.7 | 278.0 | 5.37 | 5.46 |
+| sf, 1.8 V, 70 C | 203.6 | 228.7 | 7.95 | 8.02 |
+| fs, 1.4 V, 0 C | 314.7 | 300.3 | 3.81 | 4.31 |
+| fs, 1.8 V, 70 C | 245.8 | 243.8 | 6.47 | 6.63 |
+| ss, caps low | 273.4 | 261.8 | 5.48 | 6.03 |
+| ff, caps high | 236.4 | 260.5 | 7.12 | 7.15 |
+
+Every corner and crossing now lies within 228.7 to 300.3 nA, against 216 to 324 nA. The trim
+mostly follows process. At one process the sensed current rises only 1.4 to 1.8 times from 0 to
+70 C.
+
+What it costs:
+
+- The settling, which misses its 1 us anyway, is about 0.1 us slower at the corners and up to
+  0.56 us slower at the crossings. The shunt alone adds about 0.4 pF of gate to VBN.
+- The output follows the supply more. The ref bench gives 2.3 to 3.0% from 1.4 to 1.8 V for IMON
+  against 1.7 to 2.3% for the driver unit, and row balance_supply_shift at tt reads 3.47 mV
+  against 2.80 mV (bias bench, runs imon_corners and imon_base_corners).
+- krebb_ref draws 1.28 uW at tt against 1.15 uW (ref bench, run imon_ref_corners). The driver
+  units, their start and their supply change are unchanged, because no core node carries a new
+  device.
+- Mismatch widens the output. In 100 mismatched copies of the reference at one operating point
+  at tt (outside the benches) the trim's net current has 6.7 nA of sigma, and the output's sigma
+  grows from about 21.9 to 22.8 nA.
+- The lines follow the larger current. At sf, 1.8 V, 70 C the monitor bench (schematic, runs
+  imon_base_monitor and imon_monitor) gives unbiased delays of 70.6 ns (N) and 59.4 ns (P) against
+  77.6 and 65.4 ns, and a balanced delay of 29.3 against 31.4 ns. The flip points moved by under
+  2 mV (0.209 V of VPW, 0.255 V of VDD - VNW). The line kicks at the five corners moved by at most
+  1.6 mV.
+
+It was not adopted. IMON enters krebb_core's VBN node, so adopting the trim still needs the loop
+on the extracted core at the corners, krebb_core's sign-off, the balance bench's mismatch run at
+tt and the monitor bench over the corners and crossings, and `make early` and `make crossings`
+afterwards. The cancellation at tt also rests on the shunt matching the VBN diode, which sits in
+another cell, and on the kit's corners for a minimum-length device, so a process run with the
+kit's Monte Carlo would be worth making first. krebb_ref is as it was before the attempt.
