@@ -94,11 +94,12 @@ plot-balance: venv
 # The benches that hold krebb_core, on its schematic, for the datasheet's side-by-side table
 schematic-run: ctrl venv
 	signoff sim signoff/krebb.toml loop balance model --schematic -j 2 --out $(SIGNOFF_RUN)/schematic
+	signoff sim signoff/krebb.toml monitor bias --schematic -j 2 --out $(SIGNOFF_RUN)/schematic_blocks
 
 datasheet-table: venv
 	$(PYTHON) tools/datasheet_table.py \
 	  --drawn $(SIGNOFF_RUN)/krebb/spec/values.csv $(SIGNOFF_RUN)/krebb_core/spec/values.csv \
-	  --schematic $(SIGNOFF_RUN)/schematic/spec/values.csv \
+	  --schematic $(SIGNOFF_RUN)/schematic/spec/values.csv $(SIGNOFF_RUN)/schematic_blocks/spec/values.csv \
 	  --model $(SIGNOFF_RUN)/krebb/spec/model --document doc/datasheet.md
 
 # EN toggled, an unreachable capture edge and LAUNCH lost, at tt (outside CI), and its plot

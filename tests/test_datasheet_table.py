@@ -104,3 +104,9 @@ def test_model_locked_without_its_figure_fails(tmp_path):
 def test_model_log_missing_fails(tmp_path):
     with pytest.raises(OSError):
         datasheet_table.model_values(tmp_path)
+
+
+def test_logic_rows_name_what_ran():
+    spec = {"name": "ctrl_routing", "figure": "ctrl_flow.route_violations", "max": 0, "about": "Routing"}
+    lines = datasheet_table.table([spec], {"ctrl_routing": {"tt": [0.0]}}, {}, {})
+    assert lines[2] == "| Routing | at most 0 | routed | 0 |  |  |  |  |"

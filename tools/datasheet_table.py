@@ -16,7 +16,10 @@ CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 CONFIGS = ["signoff/krebb.toml", "signoff/krebb_core.toml"]
 
 # Benches whose decks hold the drawn krebb_core; every other bench runs schematics alone.
-ON_CORE = {"loop", "balance", "model"}
+ON_CORE = {"loop", "balance", "model", "monitor", "bias"}
+
+# Benches that simulate no transistor, named by what they do run
+NETLIST_OF = {"ctrl_bench": "RTL", "ctrl_reset": "RTL", "ctrl_flow": "routed"}
 
 # Rows the model computes too: its figure in the model bench's command log
 MODEL_FIGURES = {
@@ -105,7 +108,7 @@ def table(specs, drawn, schematic, model):
         if bench in ON_CORE:
             kinds = [("extracted", drawn), ("schematic", schematic)]
         else:
-            kinds = [("schematic", drawn)]
+            kinds = [(NETLIST_OF.get(bench, "schematic"), drawn)]
         if row in MODEL_FIGURES:
             kinds.append(("model", model))
         for kind, values in kinds:
