@@ -207,3 +207,9 @@ below close R1.
        gate's own clock at each corner. The gate's own margin is 1.27 ns at the fast corner and
        7.76 ns at the slow one after routing.
      - rows ``ctrl_slack_slow`` and ``ctrl_slack_fast`` (bench ``ctrl_flow``)
+   * - 19
+     - With D0 undefined and the capture position "inside the replica's reach", an edge 1% early
+       at fs, 1.8 V, 70 C leaves LOCK low.
+     - misleads the integrator
+     - D0 defined at the arbiter, only 0.94 D0 verified.
+     - datasheet operating conditions

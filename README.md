@@ -49,6 +49,11 @@ extracted figures.
 | Replica speed-up at 0.4 V (%) | 10 or more |  | 20.3 |  |  |  | replica |
 | Model's locked VPW against the transistors (mV) | within 25 | -4.9 |  |  |  |  | model |
 
+The capture edge sits at 0.94 D0, where D0 is REP minus CAP at the arbiter with LAUNCH and
+CAPTURE driven together and both wells at their rails. The monitor balance row is the mean over
+the monitor runs of the locked window, and single runs scatter about it by several percent with
+the balance steps.
+
 | Row, other benches | Limit | Figure | Run |
 |---|---|---|---|
 | Monitor balance, 3 sigma, 30 samples | within 8% | -3.69% to +3.23% | balance bench at tt, extracted krebb_core with the schematic krebb_ref, in both runs |

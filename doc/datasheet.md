@@ -59,7 +59,7 @@ SystemVerilog controller. It needs no trim and no resistor.
 | Supply VDD | 1.4 to 1.8 V |
 | Temperature | 0 to 70 C |
 | LAUNCH and CAPTURE | 10 MHz, driven through 50 ohm with 200 ps edges in verification |
-| Capture position | inside the replica's reach; verification places it at 0.94 of the unbiased replica delay |
+| Capture position | 0.94 D0, where D0 is REP minus CAP at the arbiter with LAUNCH and CAPTURE driven together and both wells at their rails. 0.94 D0 is verified. An earlier edge is not, and at fs, 1.8 V, 70 C an edge slightly earlier than 0.94 D0 leaves LOCK low while the replica is held. |
 | Well load | each well 100 pF of MIM to its own rail plus the domain (verification uses 1,000 minimum NMOS and PMOS with their deep n-well junctions) |
 | EN | raised once VDD has settled; the monitor bias reaches its final value 4.7 to 6.4 us later, which the loop absorbs within its settling |
 
@@ -96,7 +96,10 @@ loop model's own figures from the model bench of the CI run, on curves fitted at
 Every other bench holds only schematic blocks, so it has one row a corner. The controller's rows
 run once, in Icarus (RTL) or through the OpenROAD flow (routed), and stand in the tt column.
 Mismatch rows show the span of 30 fixed-seed samples at tt (the balance row its 3-sigma bounds). A blank cell is a corner at which the row is
-not judged. Note that signoff's own table labels the loop rows of the CI run as met on the
+not judged. The row of N-line against P-line delay after lock is the mean over the monitor runs
+of the locked window (29 to 33 us of the loop bench), because the bench sums the line delays over
+that window. Single runs scatter about the mean by several percent with the balance steps. Note
+that signoff's own table labels the loop rows of the CI run as met on the
 schematic, while the run folders' netlists hold the extracted krebb_core.
 
 <!-- table: tools/datasheet_table.py -->
@@ -198,8 +201,8 @@ of reach and the wells run to their limits.
 ![Locked well bias](locked_wells.png)
 
 Locked VPW and VDD - VNW at the five corners (loop bench, CI run, extracted krebb_core). The slow
-corner needs the least bias because the capture target is 0.94 of its own unbiased delay and its
-devices are the most sensitive to the body.
+corner needs the least bias because the capture target is 0.94 of its own D0 and its devices
+are the most sensitive to the body.
 
 ![Locked wells against temperature](model_wells_temperature.png)
 
@@ -207,8 +210,8 @@ Locked wells against temperature at tt, from the loop model on curves fitted to 
 27 and 70 C (`make model-records`, doc/model_records.md), with the transistor loop of a sign-off run
 at the five corners as markers. With the capture edge held where a clock puts it (solid), the
 loop adds about 1.2 mV of forward bias a degree on VPW and 1.5 mV on VNW to hold the replica as
-the devices slow. With the edge at 0.94 of the unbiased delay of each temperature (dashed), as the
-loop bench places it, the bias stays within 30 mV over 0 to 70 C.
+the devices slow. With the edge at 0.94 D0 of each temperature (dashed), as the loop bench places
+it, the bias stays within 30 mV over 0 to 70 C.
 
 ![Replica delay against bias](model_replica_bias.png)
 
