@@ -213,3 +213,9 @@ below close R1.
      - misleads the integrator
      - D0 defined at the arbiter, only 0.94 D0 verified.
      - datasheet operating conditions
+   * - 20
+     - Charge left on krebb_ref's NMOS nodes by 1 to 100 us of VDD off keeps its start-up off, and
+       at ss the loop never relocks.
+     - blocks a row
+     - None kept yet, see the design notes.
+     - row ``restart_locks``, bench ``ref_restart``

@@ -110,3 +110,11 @@ def test_logic_rows_name_what_ran():
     spec = {"name": "ctrl_routing", "figure": "ctrl_flow.route_violations", "max": 0, "about": "Routing"}
     lines = datasheet_table.table([spec], {"ctrl_routing": {"tt": [0.0]}}, {}, {})
     assert lines[2] == "| Routing | at most 0 | routed | 0 |  |  |  |  |"
+
+
+def test_restart_row_is_extracted_only():
+    row = {"name": "restart_locks", "figure": "restart.locked", "min": 1, "about": "Locks again"}
+    drawn = {"restart_locks": {"tt": [1.0], "ss": [0.0]}}
+    schematic = {"restart_locks": {"tt": [0.0]}}
+    lines = datasheet_table.table([row], drawn, schematic, {})
+    assert lines[2:] == ["| Locks again | at least 1 | extracted | 1 | 0 |  |  |  |"]

@@ -18,6 +18,9 @@ CONFIGS = ["signoff/krebb.toml", "signoff/krebb_core.toml"]
 # Benches whose decks hold the drawn krebb_core; every other bench runs schematics alone.
 ON_CORE = {"loop", "balance", "model", "monitor", "bias"}
 
+# Benches that hold the drawn krebb_core but have no schematic run beside them
+CORE_ONLY = {"restart"}
+
 # Benches that simulate no transistor, named by what they do run
 NETLIST_OF = {"ctrl_bench": "RTL", "ctrl_reset": "RTL", "ctrl_flow": "routed"}
 
@@ -107,6 +110,8 @@ def table(specs, drawn, schematic, model):
         label = spec.get("about", row)
         if bench in ON_CORE:
             kinds = [("extracted", drawn), ("schematic", schematic)]
+        elif bench in CORE_ONLY:
+            kinds = [("extracted", drawn)]
         else:
             kinds = [(NETLIST_OF.get(bench, "schematic"), drawn)]
         if row in MODEL_FIGURES:

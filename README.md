@@ -82,6 +82,11 @@ and the design notes record three attempts at each: the monitor biases settle in
 instead of 1 us, and krebb_ref is within 2% of its unit 1.0 to 2.1 us after the supply ramp
 instead of 1 us. The loop still settles well inside 20 us at every corner.
 
+krebb_ref does not start again after a short supply interruption at 1.4 V, 0 C. In the restart
+bench (VDD off for 10 us, EN raised 1 us after VDD is back) the loop locks again at tt, ff, sf and
+fs but not at ss, and row restart_locks stands in `signoff/pending` with four attempts in the
+design notes.
+
 The crossings of supply, temperature and process that the five corners leave out are run by
 `make crossings` outside CI and recorded in `doc/crossings.md`. The monitor current drops below
 its band at sf, 1.8 V, 70 C (203.6 nA against 216 nA), and this is listed in `signoff/pending`

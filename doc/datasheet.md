@@ -312,15 +312,25 @@ low, and the domain is then only as fast as 0.41 to 0.47 V of forward bias makes
 costs a full acquisition (LOCK again 4.15 us after EN at tt, and the wells settle within 2.4 to
 3.5 us over the corners).
 
+krebb_ref fails to start again after a short supply interruption at 1.4 V, 0 C. With VDD off,
+the NMOS nodes of its core and start-up keep their charge far longer than an interruption, and
+that charge holds the start-up off when VDD returns. In the restart bench (ss, VDD off for 10 us,
+EN raised 1 us after VDD is back, extracted krebb_core) the loop never locks again, while at tt,
+ff, sf and fs it locks again 2.2 to 5.1 us after EN. krebb_ref alone (ref_restart bench,
+schematic) stays off for more than 60 us after four of six interruptions at ss (1, 10 and 100 us
+off, 2 us and 100 us ramps), and after some of the short ones at tt and sf as well. A start from
+zero, with every node discharged, is not affected.
+
 ## Not yet done
 
 These figures are missed and stand in the project's pending list (signoff/pending), which CI
-prints. Each has three attempts recorded in the design notes.
+prints. Each has at least three attempts recorded in the design notes.
 
 | Item | Figure | Limit |
 |---|---|---|
 | Monitor bias settling after VDD (bias bench, schematic) | 4.7 to 6.4 us | 1 us, the plan's budget |
 | krebb_ref within 2% after a 10 us supply ramp (ref bench, schematic) | 1.0 to 2.1 us | 1 us, the plan's budget |
+| Loop locks again after VDD is off for 10 us (restart bench, extracted krebb_core) | 0 at ss, 1 at tt, ff, sf and fs | 1 at every corner |
 | Reference current into VBN at sf, 1.8 V, 70 C (bias bench, schematic, `make crossings`) | 203.6 nA (228.7 nA with a trim on krebb_ref's monitor output, schematic, not yet adopted) | 216 to 324 nA |
 
 The first two delay the loop's start but not its settling, which stays within the 20 us limit at

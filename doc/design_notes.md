@@ -589,3 +589,55 @@ tt and the monitor bench over the corners and crossings, and `make early` and `m
 afterwards. The cancellation at tt also rests on the shunt matching the VBN diode, which sits in
 another cell, and on the kit's corners for a minimum-length device, so a process run with the
 kit's Monte Carlo would be worth making first. krebb_ref is as it was before the attempt.
+
+## Reference: no restart after a short supply interruption
+
+With the supply off, the NMOS diode nodes of krebb_ref (bias_n, bias_r, core_gate_1 and the
+start-up's core_on) keep 0.25 to 0.52 V, because only their own subthreshold current discharges
+them, and at 0 C that takes far longer than an interruption. When VDD returns, core_on still holds
+the start-up's sense on and bias_r still holds its pull weak, so the kick never fires while the
+core carries almost nothing. The ref_restart bench (schematic, krebb_ref alone with the ref bench's
+loads, VDD off for 1, 10 and 100 us with 2 us and 100 us ramps) shows it at every corner but ff: at
+ss the driver unit is not back within 60 us in four of the six cases, and at tt in two (run
+build/signoff/base/ref_restart). In the restart bench the loop locks again at tt but not at ss.
+
+Four attempts, each on the six interruptions of that bench at the five corners, with the ref and
+bias benches beside them (schematic, runs under build/scratch/out). None was kept, and
+krebb_ref is as it was.
+
+1. A leak on core_on alone, an ideal 100 Mohm as a trial. core_on fell to 0.002 to 0.25 V, but at
+   ss the unit came back only after 12 to 41 us, or not within 60 us in two cases, because the
+   pull's gate bias_r still held 0.6 to 0.78 V.
+2. A start-up that reads the core on its PMOS side, which the supply resets: a copy of the unit
+   from bias_p (W = 0.42, L = 3) against a sink mirrored from a current that needs no core (five
+   W = 0.42, L = 20 PMOS with their gates on VSS, 30 to 120 nA), with the bias_p kick behind an
+   inverter. The copy reads the kick itself, so the kick ended at a few percent of the unit and
+   the core fell back (5.5 nA at ss in the ref bench). With the release armed by the cascode gate
+   the starts were 0.05 to 1.6 us, but after an interruption the stale cascode gate armed it early
+   and the core crawled up from about a tenth of its unit for 10 to 43 us (fs with 1 us off, sf at
+   1.4 V and 0 C, tt at 1.4 V and 27 C).
+3. The same detector driving the NMOS side instead: while the copy is below the sink, two PMOS
+   (W = 0.42, L = 0.5) from VDD lift bias_n and bias_r, and bias_p is left alone, so the copy reads
+   only the core. krebb_ref came back 1.9 to 6.0 us after VDD in every case at the corners and at
+   the crossings, row ref_start read 0.26 to 1.88 us against 1.00 to 2.10 us, and the restart bench
+   locked again at tt, ss, sf and fs, 4.2 to 7.9 us after EN (at ff ngspice had not finished after
+   30 minutes). It was not kept, because the reference no longer overshoots in the supply ramp.
+   The present kick fires at about 1.22 V at ss and drives 1.16 uA into VBN, which pulls VBP2 down
+   while VDD still rises. Without it VBP2 is 314 mV off when the ramp ends instead of 171 mV, and
+   row bias_settle at ss went from 4.90 to 7.85 us (bias bench, runs build/scratch/out/base_bias
+   and build/signoff/fix/bias). In the restart bench LOCK was also not held from 11 to 15 us after
+   the first power-up at tt, ss and fs, where the present design holds it at tt and ss. The leak costs 0.19 uW at tt.
+4. Ways to keep the overshoot with the detector of attempt 3: a kick on bias_p through a device
+   gated by bias_n (row bias_settle 6.85 us at ss), the same armed by the cascode gate (starts 1.5
+   to 2.3 us), a plain kick (ended at once by the copy, and at ss two cases never came back), and a
+   kick held for a time set by the leak (starts 2.2 to 4.5 us). Keeping the present start-up and
+   adding the detector beside it did no better. Clearing core_on and bias_r while the copy is low
+   fired the kick at 1.05 V at ss, before the core can run, and the unit was within 2% only
+   4.65 us after the ramp. Lifting
+   bias_n alone, or bias_n with the cascode gate, left cases that took 30 to 56 us or never came
+   back, and lifting bias_n with bias_r took bias_settle at ss to 7.95 us.
+
+The present kick owes its timing to the pull gated by bias_r, which lets it fire at about the
+lowest supply at which the core runs and overshoot there. A repair has to keep that for a start
+from zero and still fire whenever bias_p sits near VDD with charge left on the NMOS side. Row
+restart_locks stays listed, with attempt 3 as its best figure.
