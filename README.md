@@ -45,6 +45,7 @@ extracted figures.
 | Highest VPW (V) | 0.5 | 0.446 | 0.459 | 0.423 | 0.419 | 0.466 | loop |
 | Largest VDD - VNW (V) | 0.5 | 0.448 | 0.449 | 0.434 | 0.420 | 0.464 | loop |
 | Both limits reached with LAUNCH lost | 1 | 1 | 1 | 1 | 1 | 1 | loop |
+| Loop locks again after VDD is off for 10 us | 1 | 1 | 0 | 1 | 1 | 1 | restart |
 | Analog power, locked (uW) | 40 (20 stretch) | 24.7 |  |  |  |  | loop |
 | Replica speed-up at 0.4 V (%) | 10 or more |  | 20.3 |  |  |  | replica |
 | Model's locked VPW against the transistors (mV) | within 25 | -4.9 |  |  |  |  | model |

@@ -109,6 +109,7 @@ schematic, while the run folders' netlists hold the extracted krebb_core.
 |  | at least 1 | schematic | 1 |  |  |  |  |
 | Loop locks from power-up at every corner (0 or 1) | at least 1 | extracted | 1 | 1 | 1 | 1 | 1 |
 |  | at least 1 | schematic | 1 | 1 | 1 | 1 | 1 |
+| Loop locks again after VDD falls to zero for 10 us and returns, with EN raised 1 us after it is back (0 or 1) | at least 1 | extracted | 1 | 0 | 1 | 1 | 1 |
 | Locked replica delay against the capture target | -3 to 3 % | extracted | 0.01156 | -0.1512 | 0.1235 | 0.008174 | 0.05677 |
 |  | -3 to 3 % | schematic | 0.01549 | -0.06223 | 0.08993 | 0.001803 | 0.07288 |
 |  | -3 to 3 % | model | 0.05996 | 0.01417 | 0.07659 | 0.1038 | 0.07181 |
@@ -314,12 +315,13 @@ costs a full acquisition (LOCK again 4.15 us after EN at tt, and the wells settl
 
 krebb_ref fails to start again after a short supply interruption at 1.4 V, 0 C. With VDD off,
 the NMOS nodes of its core and start-up keep their charge far longer than an interruption, and
-that charge holds the start-up off when VDD returns. In the restart bench (ss, VDD off for 10 us,
-EN raised 1 us after VDD is back, extracted krebb_core) the loop never locks again, while at tt,
-ff, sf and fs it locks again 2.2 to 5.1 us after EN. krebb_ref alone (ref_restart bench,
-schematic) stays off for more than 60 us after four of six interruptions at ss (1, 10 and 100 us
-off, 2 us and 100 us ramps), and after some of the short ones at tt and sf as well. A start from
-zero, with every node discharged, is not affected.
+that charge holds the start-up off when VDD returns. In the restart bench of the CI run (VDD off
+for 10 us, EN raised 1 us after VDD is back, extracted krebb_core) the loop never locks again at
+ss, while at tt, ff, sf and fs it locks again 2.2 to 5.1 us after EN. krebb_ref alone (the
+ref_restart bench, schematic, run with `signoff sim`, since CI runs no bench without a row) stays
+off for more than 60 us after four of six interruptions at ss (1, 10 and 100 us off, 2 us and 100
+us ramps), and after some of the short ones at tt and sf as well. A start from zero, with every
+node discharged, is not affected.
 
 ## Not yet done
 

@@ -599,7 +599,8 @@ the start-up's sense on and bias_r still holds its pull weak, so the kick never 
 core carries almost nothing. The ref_restart bench (schematic, krebb_ref alone with the ref bench's
 loads, VDD off for 1, 10 and 100 us with 2 us and 100 us ramps) shows it at every corner but ff: at
 ss the driver unit is not back within 60 us in four of the six cases, and at tt in two (run
-build/signoff/base/ref_restart). In the restart bench the loop locks again at tt but not at ss.
+build/signoff/base/ref_restart). In the restart bench the loop locks again at tt, ff, sf and fs but
+not at ss.
 
 Four attempts, each on the six interruptions of that bench at the five corners, with the ref and
 bias benches beside them (schematic, runs under build/scratch/out). None was kept, and
