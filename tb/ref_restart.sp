@@ -2,6 +2,9 @@ krebb ref restart: krebb_ref after supply interruptions of 1, 10 and 100 us, wit
 
 * The reference under test and a twin on a steady supply, each loaded like the ref bench: a copy
 * of the monitor bias's VBN node and the drivers' input diodes. The twin gives the final value.
+* Gear integration: with the trapezoidal rule the driver current rings by +-3.5% between time
+* points once a restarted unit has settled, which no 2% band can hold.
+.options method=gear
 .param toff=10u tramp=2u
 .param tdown=20u
 Vsupply vdd 0 pwl(0 0 2u {vdd} {tdown} {vdd} {tdown+tramp} 0 {tdown+tramp+toff} 0 {tdown+2*tramp+toff} {vdd})

@@ -85,7 +85,7 @@ instead of 1 us. The loop still settles well inside 20 us at every corner.
 
 krebb_ref does not start again after a short supply interruption at 1.4 V, 0 C. In the restart
 bench (VDD off for 10 us, EN raised 1 us after VDD is back) the loop locks again at tt, ff, sf and
-fs but not at ss, and row restart_locks stands in `signoff/pending` with four attempts in the
+fs but not at ss, and row restart_locks stands in `signoff/pending` with seven attempts in the
 design notes.
 
 The crossings of supply, temperature and process that the five corners leave out are run by

@@ -313,15 +313,15 @@ low, and the domain is then only as fast as 0.41 to 0.47 V of forward bias makes
 costs a full acquisition (LOCK again 4.15 us after EN at tt, and the wells settle within 2.4 to
 3.5 us over the corners).
 
-krebb_ref fails to start again after a short supply interruption at 1.4 V, 0 C. With VDD off,
-the NMOS nodes of its core and start-up keep their charge far longer than an interruption, and
-that charge holds the start-up off when VDD returns. In the restart bench of the CI run (VDD off
-for 10 us, EN raised 1 us after VDD is back, extracted krebb_core) the loop never locks again at
-ss, while at tt, ff, sf and fs it locks again 2.2 to 5.1 us after EN. krebb_ref alone (the
-ref_restart bench, schematic, run with `signoff sim`, since CI runs no bench without a row) stays
-off for more than 60 us after four of six interruptions at ss (1, 10 and 100 us off, 2 us and 100
-us ramps), and after some of the short ones at tt and sf as well. A start from zero, with every
-node discharged, is not affected.
+krebb_ref fails to start again after a short supply interruption at 1.4 V, 0 C. With VDD off, the
+NMOS nodes of its core and start-up keep their charge far longer than an interruption, and that
+charge holds the start-up off when VDD returns. In the restart bench of the CI run (VDD off for 10
+us, EN raised 1 us after VDD is back, extracted krebb_core) the loop never locks again at ss, while
+at tt, ff, sf and fs it locks again 2.2 to 5.1 us after EN. krebb_ref alone (the ref_restart bench,
+schematic, run with `signoff sim`, since CI runs no bench without a row) stays off for more than 60
+us after four of six interruptions at ss (1, 10 and 100 us off, 2 us and 100 us ramps) and in half
+of the 24 cases at tt, ff, sf and fs at 1.4 V, 0 C, and takes up to 22 us after a 1 us interruption
+at sf and fs. A start from zero, with every node discharged, is not affected.
 
 ## Not yet done
 

@@ -597,14 +597,14 @@ start-up's core_on) keep 0.25 to 0.52 V, because only their own subthreshold cur
 them, and at 0 C that takes far longer than an interruption. When VDD returns, core_on still holds
 the start-up's sense on and bias_r still holds its pull weak, so the kick never fires while the
 core carries almost nothing. The ref_restart bench (schematic, krebb_ref alone with the ref bench's
-loads, VDD off for 1, 10 and 100 us with 2 us and 100 us ramps) shows it at every corner but ff: at
-ss the driver unit is not back within 60 us in four of the six cases, and at tt in two (run
-build/signoff/base/ref_restart). In the restart bench the loop locks again at tt, ff, sf and fs but
-not at ss.
+loads, VDD off for 1, 10 and 100 us with 2 us and 100 us ramps) showed it at ss, where the driver
+unit was not back within 60 us in four of the six cases (run build/s2/out/v0/rr, Gear
+integration), and the restart bench showed the loop locking again at tt, ff, sf and fs but not at
+ss.
 
-Four attempts, each on the six interruptions of that bench at the five corners, with the ref and
-bias benches beside them (schematic, runs under build/scratch/out). None was kept, and
-krebb_ref is as it was.
+Seven attempts, each on the six interruptions of that bench at the five corners, with the ref and
+bias benches beside them (schematic, runs under build/scratch/out and build/s2/out). None was
+kept, and krebb_ref is as it was.
 
 1. A leak on core_on alone, an ideal 100 Mohm as a trial. core_on fell to 0.002 to 0.25 V, but at
    ss the unit came back only after 12 to 41 us, or not within 60 us in two cases, because the
@@ -637,8 +637,50 @@ krebb_ref is as it was.
    4.65 us after the ramp. Lifting
    bias_n alone, or bias_n with the cascode gate, left cases that took 30 to 56 us or never came
    back, and lifting bias_n with bias_r took bias_settle at ss to 7.95 us.
+5. The present start-up, with the detector of attempt 3 (its copy shortened to W = 0.42, L = 1,
+   and the sink to match) clearing only bias_r: while the copy is below the sink, an inverter
+   raises idle, and bias_r drains through a diode-connected NMOS in series with a switch on idle.
+   The diode conducts only while bias_r is above an NMOS threshold, so in a start from zero the
+   clear draws nothing and the kick fires at the same supply as before. krebb_ref came back 3.1
+   to 10.1 us after VDD in every case at the corners and the crossings, the restart bench locked
+   again at every corner (1.85 to 5.85 us after EN), and ref_start and bias_settle were within
+   0.2% of before at the corners (runs build/s2/out/vG). It was not kept: on a steady supply, in the operating point that the
+   monitor bench starts from (`make early`), the unit sat at 0.8 nA at ss and at 2 nA at ff and
+   fs at 1.4 V, 0 C. There the clear holds bias_r near one threshold and takes all that the core
+   feeds it, and the sense and the weakened pull hold the kick half on.
+6. Attempt 5 with the clear limited to one sink current by a mirror of the leak, a second sink
+   switched on while the copy is low (hysteresis on det), and a switch in the sense's source that
+   cuts the sense off while det is low. Every case came back (3.2 to 12.4 us) and the restart
+   bench locked again at every corner (1.85 to 7.65 us after EN, runs build/s2/out/fin), but the
+   monitor bench's operating point still held the unit low at sf and fs (det at 0.56 V, idle at
+   0.46 V, the clear half on; run build/s2/mon/vfin2). Limiting the clear alone, or with the
+   hysteresis, left such states at 2 to 10 nA elsewhere (tt at 1.4 V, 27 C; sf; ff at 1.4 V,
+   0 C). Whatever part of a clear on bias_r stays on makes new operating points of the core.
+7. No clear: the detector with hysteresis, the sense cut off while det is low, and a weak second
+   pull (two W = 0.42, L = 20 PMOS in series, gates on det) that raises the kick while det is
+   low. This is the best so far (cell kept outside the project, runs build/s2/out/vR2 and
+   build/s2/mon/vR2). The unit came back 3.2 to 19.6 us after VDD in every case at the corners
+   and the crossings (0 with 100 us ramps), every operating point at the corners and crossings,
+   with the monitor bench's loads and with the ref bench's, was at the unit, bias_settle moved by
+   at most 0.08% at the corners (4.90 to 6.43 us) and 0.3% at the crossings, and krebb_ref drew 1.42 uW at tt against 1.15 uW. It was not
+   kept because row ref_start got slower: 0.6% at tt, 0.7% at ff, 0.4% at sf and 2.76 us against
+   2.75 us at sf, 1.8 V, 70 C, the worst crossing. While det is low the kick runs without the
+   sense against it, so the start from zero overshoots a little more. Its restart bench was not
+   run. Sizes: copy W = 0.42, L = 1 from bias_p; leak five W = 0.42, L = 20 into a W = 2, L = 2
+   diode; sink and switched second sink W = 0.42, L = 1 each; det held by a W = 2, L = 2 gate; an
+   inverter of W = 0.42, L = 1 makes idle for the second sink's switch; the sense's source switch
+   W = 8, L = 0.5 on det.
 
-The present kick owes its timing to the pull gated by bias_r, which lets it fire at about the
-lowest supply at which the core runs and overshoot there. A repair has to keep that for a start
-from zero and still fire whenever bias_p sits near VDD with charge left on the NMOS side. Row
-restart_locks stays listed, with attempt 3 as its best figure.
+The ref_restart bench first ran with the trapezoidal rule. Once a restarted unit had settled, the
+driver current rang by 3.5% between time points (58.9 and 63.2 nA about 61.0 nA at sf), so a case
+could read -1 with every node at its operating point to a microvolt. The deck now uses Gear
+integration. With it the unchanged reference was back within 3.8 us in every case at tt and
+within 22 us at sf and fs, and still not within 60 us in four of six cases at ss and in most
+cases at the 1.4 V, 0 C crossings. Attempts 1 to 4 were judged with the trapezoidal rule and were
+not rerun, so their longest figures may include that ringing.
+
+A repair must also leave the reference with one operating point on a steady supply: the benches
+that start from an operating point (monitor, the bias bench's second transient) find any other.
+Attempt 7 meets everything but the last 0.4 to 0.7% of ref_start; the cost appears to come from
+the cut sense (attempt 6 without its clear was as slow), and a kick that the sense still opposes in a start from zero would remove it. Row
+restart_locks stays listed, with attempt 7 as its best figure.
