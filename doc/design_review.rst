@@ -214,8 +214,7 @@ below close R1.
      - D0 defined at the arbiter, only 0.94 D0 verified.
      - datasheet operating conditions
    * - 20
-     - Charge left on krebb_ref's NMOS nodes by 1 to 100 us of VDD off keeps its start-up off, and
-       at ss the loop never relocks.
+     - A short VDD drop left charge on krebb_ref's NMOS nodes that held its start-up off at ss.
      - blocks a row
-     - None kept yet, see the design notes.
+     - A PMOS-side detector cuts the sense and forces the kick while the core is off.
      - row ``restart_locks``, bench ``ref_restart``

@@ -17,12 +17,13 @@ the well. Common slots (both wells, following the replica) alternate with balanc
 well, following the monitor lines). Once the recent decisions of both kinds hold both signs, LOCK
 rises and the loop holds with fine steps.
 
-krebb_ref is a self-biased current reference (about 67 nA a unit at tt) with its own start-up. It
-feeds four units into the VBN diode of the monitor bias and one unit into each well driver. The
-monitor biases are gate-source voltages of diodes at zero body bias (VBN from one NMOS diode,
-VBP1 from two NMOS diodes in isolated P-wells, VBP2 from one PMOS diode), so the balance point
-moves only 6.8 mV of N-line threshold over 1.4 to 1.8 V at tt. The replica ends in a copy of
-the input buffer, so that REP and CAP reach the arbiter through identical gates.
+krebb_ref is a self-biased current reference (about 67 nA a unit at tt) with its own start-up,
+which reads the core on its PMOS side, so that it also starts again after a short supply
+interruption. It feeds four units into the VBN diode of the monitor bias and one unit into each
+well driver. The monitor biases are gate-source voltages of diodes at zero body bias (VBN from one
+NMOS diode, VBP1 from two NMOS diodes in isolated P-wells, VBP2 from one PMOS diode), so the
+balance point moves only 6.8 mV of N-line threshold over 1.4 to 1.8 V at tt. The replica ends in a
+copy of the input buffer, so that REP and CAP reach the arbiter through identical gates.
 
 ## Results
 
@@ -39,14 +40,14 @@ extracted figures.
 | Row | Limit | tt | ss | ff | sf | fs | Bench |
 |---|---|---|---|---|---|---|---|
 | Loop locks from power-up | 1 | 1 | 1 | 1 | 1 | 1 | loop |
-| Lock error (%) | within 3 | +0.01 | -0.15 | +0.12 | +0.01 | +0.06 | loop |
-| Monitor balance after lock (%) | within 5 | -0.58 |  |  | -0.56 | -0.91 | loop |
-| Settling of both wells (us) | 20 | 3.2 | 3.2 | 3.5 | 2.4 | 3.4 | loop |
+| Lock error (%) | within 3 | +0.02 | -0.06 | +0.08 | +0.02 | +0.00 | loop |
+| Monitor balance after lock (%) | within 5 | -0.31 |  |  | -0.35 | -0.60 | loop |
+| Settling of both wells (us) | 20 | 3.2 | 5.5 | 3.5 | 2.4 | 3.4 | loop |
 | Highest VPW (V) | 0.5 | 0.446 | 0.459 | 0.423 | 0.419 | 0.466 | loop |
-| Largest VDD - VNW (V) | 0.5 | 0.448 | 0.449 | 0.434 | 0.420 | 0.464 | loop |
+| Largest VDD - VNW (V) | 0.5 | 0.448 | 0.449 | 0.434 | 0.420 | 0.463 | loop |
 | Both limits reached with LAUNCH lost | 1 | 1 | 1 | 1 | 1 | 1 | loop |
-| Loop locks again after VDD is off for 10 us | 1 | 1 | 0 | 1 | 1 | 1 | restart |
-| Analog power, locked (uW) | 40 (20 stretch) | 24.7 |  |  |  |  | loop |
+| Loop locks again after VDD is off for 10 us | 1 | 1 | 1 | 1 | 1 | 1 | restart |
+| Analog power, locked (uW) | 40 (20 stretch) | 24.9 |  |  |  |  | loop |
 | Replica speed-up at 0.4 V (%) | 10 or more |  | 20.3 |  |  |  | replica |
 | Model's locked VPW against the transistors (mV) | within 25 | -4.9 |  |  |  |  | model |
 
@@ -57,7 +58,7 @@ the balance steps.
 
 | Row, other benches | Limit | Figure | Run |
 |---|---|---|---|
-| Monitor balance, 3 sigma, 30 samples | within 8% | -3.69% to +3.23% | balance bench at tt, extracted krebb_core with the schematic krebb_ref, in both runs |
+| Monitor balance, 3 sigma, 30 samples | within 8% | -3.99% to +3.74% | balance bench at tt, extracted krebb_core with the schematic krebb_ref, in both runs |
 | krebb_core DRC errors | 0 | 0 | Magic, `signoff run signoff/krebb_core.toml` |
 | krebb_core LVS | match | match | netgen, `signoff run signoff/krebb_core.toml` |
 | Replica jitter (stretch) | 5 ps | 6.53 ps, an estimate from .noise, missed | noise bench at tt, schematic |
@@ -82,11 +83,6 @@ netlists), and the datasheet lists them. Two are missed and stand in `signoff/pe
 and the design notes record three attempts at each: the monitor biases settle in about 5 us
 instead of 1 us, and krebb_ref is within 2% of its unit 1.0 to 2.1 us after the supply ramp
 instead of 1 us. The loop still settles well inside 20 us at every corner.
-
-krebb_ref does not start again after a short supply interruption at 1.4 V, 0 C. In the restart
-bench (VDD off for 10 us, EN raised 1 us after VDD is back) the loop locks again at tt, ff, sf and
-fs but not at ss, and row restart_locks stands in `signoff/pending` with seven attempts in the
-design notes.
 
 The crossings of supply, temperature and process that the five corners leave out are run by
 `make crossings` outside CI and recorded in `doc/crossings.md`. The monitor current drops below

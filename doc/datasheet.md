@@ -33,7 +33,7 @@ SystemVerilog controller. It needs no trim and no resistor.
 | krebb_inbuf | input buffer, one for LAUNCH and one for CAPTURE, so that their delays cancel |
 | krebb_replica | static CMOS stages whose bodies sit on VPW and VNW, ending in a copy of krebb_inbuf |
 | krebb_arbiter | SR-latch arbiter, one for REP against CAP and one inside krebb_core for the lines |
-| krebb_ref | self-biased current reference with its own start-up: IMON (about 270 nA) and one unit (about 67 nA) for each driver |
+| krebb_ref | self-biased current reference with its own start-up, which reads the core on its PMOS side so that it also starts again after a short supply interruption: IMON (about 270 nA) and one unit (about 67 nA) for each driver |
 | krebb_core | monitor bias, N-line and P-line (current-starved stages in weak inversion) and their arbiter, drawn |
 | krebb_wdrv_p, krebb_wdrv_n | switched current pumps with a coarse and a fine leg, the EN clamp and a limit comparator whose reference carries a small current that rises with temperature, so that the trip holds over the crossings |
 | krebb_ctrl | the loop controller, clocked by the buffered LAUNCH |
@@ -109,30 +109,30 @@ schematic, while the run folders' netlists hold the extracted krebb_core.
 |  | at least 1 | schematic | 1 |  |  |  |  |
 | Loop locks from power-up at every corner (0 or 1) | at least 1 | extracted | 1 | 1 | 1 | 1 | 1 |
 |  | at least 1 | schematic | 1 | 1 | 1 | 1 | 1 |
-| Loop locks again after VDD falls to zero for 10 us and returns, with EN raised 1 us after it is back (0 or 1) | at least 1 | extracted | 1 | 0 | 1 | 1 | 1 |
-| Locked replica delay against the capture target | -3 to 3 % | extracted | 0.01156 | -0.1512 | 0.1235 | 0.008174 | 0.05677 |
-|  | -3 to 3 % | schematic | 0.01549 | -0.06223 | 0.08993 | 0.001803 | 0.07288 |
-|  | -3 to 3 % | model | 0.05996 | 0.01417 | 0.07659 | 0.1038 | 0.07181 |
+| Loop locks again after VDD falls to zero for 10 us and returns, with EN raised 1 us after it is back (0 or 1) | at least 1 | extracted | 1 | 1 | 1 | 1 | 1 |
+| Locked replica delay against the capture target | -3 to 3 % | extracted | 0.02191 | -0.05667 | 0.08157 | 0.02436 | 0.001155 |
+|  | -3 to 3 % | schematic | 0.03054 | -0.07933 | 0.1926 | 0.08037 | 0.09052 |
+|  | -3 to 3 % | model | 0.05895 | -0.02868 | 0.07682 | 0.09139 | 0.01548 |
 | Replica speed-up from 0.4 V of forward bias on both wells | at least 10 % | schematic |  | 20.34 |  |  |  |
-| N-line against P-line delay after lock | -5 to 5 % | extracted | -0.5778 |  |  | -0.5593 | -0.9096 |
-|  | -5 to 5 % | schematic | 0.7083 |  |  | -1.002 | -1.131 |
-|  | -5 to 5 % | model | 2.569 | -0.08364 | 0.3051 | 0.7066 | 1.884 |
-| Monitor balance error, 3 sigma of a fixed-seed mismatch run | -8 to 8 % | extracted | -3.694 to 3.226 |  |  |  |  |
-|  | -8 to 8 % | schematic | -5.03 to 4.127 |  |  |  |  |
-| Later of the two wells reaching 90% of its final value after enable | at most 20 us | extracted | 3.181 | 3.2 | 3.486 | 2.363 | 3.364 |
-|  | at most 20 us | schematic | 3.063 | 4.369 | 3.371 | 2.28 | 2.776 |
-|  | at most 20 us | model | 2.73 | 1.83 | 2.63 | 1.93 | 2.33 |
-| Highest P-well voltage above VSS during the run | at most 0.5 V | extracted | 0.4457 | 0.4586 | 0.4232 | 0.4193 | 0.4663 |
-|  | at most 0.5 V | schematic | 0.4466 | 0.4595 | 0.4238 | 0.4197 | 0.467 |
-| Largest N-well drop below VDD during the run | at most 0.5 V | extracted | 0.4477 | 0.449 | 0.4343 | 0.4196 | 0.4636 |
-|  | at most 0.5 V | schematic | 0.4493 | 0.4498 to 0.4499 | 0.4357 | 0.421 | 0.4642 |
-| Analog power when locked | at most 40 uW | extracted | 24.65 |  |  |  |  |
-|  | at most 40 uW | schematic | 23.62 |  |  |  |  |
-| Analog power when locked (stretch) | at most 20 uW (stretch) | extracted | 24.65 |  |  |  |  |
-|  | at most 20 uW (stretch) | schematic | 23.62 |  |  |  |  |
+| N-line against P-line delay after lock | -5 to 5 % | extracted | -0.314 |  |  | -0.3451 | -0.6025 |
+|  | -5 to 5 % | schematic | -0.5471 |  |  | -2.361 | -0.2105 |
+|  | -5 to 5 % | model | 2.481 | -0.7933 | 0.5694 | 0.4232 | -0.7147 |
+| Monitor balance error, 3 sigma of a fixed-seed mismatch run | -8 to 8 % | extracted | -3.995 to 3.743 |  |  |  |  |
+|  | -8 to 8 % | schematic | -5.268 to 3.337 |  |  |  |  |
+| Later of the two wells reaching 90% of its final value after enable | at most 20 us | extracted | 3.186 | 5.485 | 3.497 | 2.362 | 3.363 |
+|  | at most 20 us | schematic | 3.051 | 4.374 | 3.352 | 2.262 | 2.77 |
+|  | at most 20 us | model | 2.73 | 1.83 | 2.63 | 1.93 | 2.43 |
+| Highest P-well voltage above VSS during the run | at most 0.5 V | extracted | 0.4457 | 0.4586 | 0.4232 | 0.4193 | 0.4662 |
+|  | at most 0.5 V | schematic | 0.4465 | 0.4594 | 0.4238 | 0.4197 | 0.4671 |
+| Largest N-well drop below VDD during the run | at most 0.5 V | extracted | 0.4478 | 0.4491 | 0.4343 | 0.4197 | 0.4632 |
+|  | at most 0.5 V | schematic | 0.4491 | 0.4497 | 0.4355 to 0.4356 | 0.4212 | 0.4642 |
+| Analog power when locked | at most 40 uW | extracted | 24.87 |  |  |  |  |
+|  | at most 40 uW | schematic | 22.26 |  |  |  |  |
+| Analog power when locked (stretch) | at most 20 uW (stretch) | extracted | 24.87 |  |  |  |  |
+|  | at most 20 uW (stretch) | schematic | 22.26 |  |  |  |  |
 | Replica jitter, rms, an estimate from .noise | at most 5 ps (stretch) | schematic | 6.532 |  |  |  |  |
-| Model's locked P-well voltage against the transistor loop | -25 to 25 mV | extracted | -4.888 |  |  |  |  |
-|  | -25 to 25 mV | schematic | -9.3 |  |  |  |  |
+| Model's locked P-well voltage against the transistor loop | -25 to 25 mV | extracted | -4.944 |  |  |  |  |
+|  | -25 to 25 mV | schematic | -1.501 |  |  |  |  |
 | Self-checking controller bench failures | at most 0 | RTL | 0 |  |  |  |  |
 | Unknown controller outputs after reset in Icarus | at most 0 | RTL | 0 |  |  |  |  |
 | Routing violations of the controller | at most 0 | routed | 0 |  |  |  |  |
@@ -141,49 +141,49 @@ schematic, while the run folders' netlists hold the extracted krebb_core.
 | Controller power from the flow at 10 MHz | reported (stretch) | routed | 64.75 |  |  |  |  |
 | Both LIM outputs asserted after LAUNCH stops in a forward common step (0 or 1) | at least 1 | extracted | 1 | 1 | 1 | 1 | 1 |
 |  | at least 1 | schematic | 1 | 1 | 1 | 1 | 1 |
-| Coarse VPW step into the well load, after a supply ramp from zero (shows the reference's start-up) | 8 to 16 mV | schematic | 12.15 | 9.473 | 12.94 | 10.94 | 12.46 |
-| Coarse VNW step into the well load, after a supply ramp from zero (shows the reference's start-up) | 8 to 16 mV | schematic | 11.9 | 8.776 | 12.87 | 10.64 | 12.02 |
-| VPW where LIM rises in a coarse pulse train, the comparator's delay included | 0.4 to 0.48 V | schematic | 0.4426 | 0.4478 | 0.4165 | 0.4149 | 0.4601 |
-| VDD - VNW where LIM rises in a coarse pulse train, the comparator's delay included | 0.4 to 0.48 V | schematic | 0.4434 | 0.4431 | 0.4264 | 0.4141 | 0.4624 |
+| Coarse VPW step into the well load, after a supply ramp from zero (shows the reference's start-up) | 8 to 16 mV | schematic | 12.15 | 9.472 | 12.94 | 10.94 | 12.47 |
+| Coarse VNW step into the well load, after a supply ramp from zero (shows the reference's start-up) | 8 to 16 mV | schematic | 11.9 | 8.772 | 12.87 | 10.64 | 12.02 |
+| VPW where LIM rises in a coarse pulse train, the comparator's delay included | 0.4 to 0.48 V | schematic | 0.4426 | 0.4477 | 0.4166 | 0.4149 | 0.4601 |
+| VDD - VNW where LIM rises in a coarse pulse train, the comparator's delay included | 0.4 to 0.48 V | schematic | 0.4433 | 0.4432 | 0.4265 | 0.414 | 0.4624 |
 | VPW at which the monitors balance with the replica at 0.94 D0; 0.40 V is the lowest limit trip | 0 to 0.4 V | extracted | 0.2469 | 0.142 | 0.2816 | 0.1425 | 0.2776 |
-|  | 0 to 0.4 V | schematic | 0.2483 | 0.1581 | 0.2833 | 0.1575 | 0.2799 |
+|  | 0 to 0.4 V | schematic | 0.2483 | 0.1581 | 0.2833 | 0.1575 | 0.2801 |
 | VDD - VNW at which the monitors balance with the replica at 0.94 D0; 0.40 V is the lowest limit trip | 0 to 0.4 V | extracted | 0.2551 | 0.1038 | 0.303 | 0.1783 | 0.1506 |
-|  | 0 to 0.4 V | schematic | 0.254 | 0.09812 | 0.301 | 0.1718 | 0.1482 |
+|  | 0 to 0.4 V | schematic | 0.254 | 0.09812 | 0.301 | 0.1718 | 0.1481 |
 | Mean line delay at the flip point | 10 to 40 ns | extracted | 27.82 |  |  |  |  |
 |  | 10 to 40 ns | schematic | 21.34 |  |  |  |  |
 | N-line delay with both wells at zero bias | at most 400 ns | extracted | 87.56 | 96.95 | 87.28 | 92 | 80.12 |
-|  | at most 400 ns | schematic | 68.52 | 70.6 | 66.83 | 67.84 | 60.66 |
-| P-line delay with both wells at zero bias | at most 400 ns | extracted | 59.27 | 66.67 | 63.44 | 81.52 | 34.53 |
+|  | at most 400 ns | schematic | 68.52 | 70.59 | 66.83 | 67.85 | 60.69 |
+| P-line delay with both wells at zero bias | at most 400 ns | extracted | 59.27 | 66.66 | 63.44 | 81.52 | 34.53 |
 |  | at most 400 ns | schematic | 43.33 | 43.24 | 45.5 | 54.34 | 24.27 |
-| N-line sensitivity to VPW over its sensitivity to VNW, mid-range | at least 4 | extracted | 48.23 | 16.61 | 60.72 | 32.05 | 26.68 |
-|  | at least 4 | schematic | 68.78 | 24.11 | 129.2 | 44.84 | 62.93 |
+| N-line sensitivity to VPW over its sensitivity to VNW, mid-range | at least 4 | extracted | 48.24 | 16.61 | 60.71 | 32.05 | 26.68 |
+|  | at least 4 | schematic | 68.78 | 24.11 | 129.2 | 44.84 | 62.74 |
 | P-line sensitivity to VNW over its sensitivity to VPW, mid-range | at least 4 | extracted | 20.31 | 11.57 | 24.07 | 14.34 | 12.24 |
-|  | at least 4 | schematic | 9.993 | 10.98 | 1911 | 19.48 | 116.4 |
-| Move of the balance point from 1.4 to 1.8 V, as N-line threshold | -10 to 10 mV | extracted | 6.764 |  |  |  |  |
-|  | -10 to 10 mV | schematic | 2.804 |  |  |  |  |
+|  | at least 4 | schematic | 9.992 | 10.98 | 1911 | 19.48 | 126.1 |
+| Move of the balance point from 1.4 to 1.8 V, as N-line threshold | -10 to 10 mV | extracted | 6.763 |  |  |  |  |
+|  | -10 to 10 mV | schematic | 2.803 |  |  |  |  |
 | Reference current into VBN, within 20% of its 269.6 nA at typical | 216 to 324 nA | extracted | 269.6 | 273.4 | 236.4 | 244 | 289.9 |
 |  | 216 to 324 nA | schematic | 269.6 | 273.4 | 236.4 | 244 | 289.9 |
-| Latest time after VDD settles at which a monitor bias is more than 2 mV off its final value | at most 1 us | extracted | 5.198 | 4.905 | 6.428 | 5.909 | 4.716 |
-|  | at most 1 us | schematic | 5.198 | 4.905 | 6.428 | 5.909 | 4.716 |
+| Latest time after VDD settles at which a monitor bias is more than 2 mV off its final value | at most 1 us | extracted | 5.201 | 4.9 | 6.433 | 5.912 | 4.717 |
+|  | at most 1 us | schematic | 5.201 | 4.9 | 6.433 | 5.912 | 4.717 |
 | Supply power of krebb_monbias | at most 1.5 uW | extracted | 0.9922 |  |  |  |  |
 |  | at most 1.5 uW | schematic | 0.9922 |  |  |  |  |
 | Both monitor lines with the arbiter, one launch every 300 ns | at most 10 uW | extracted | 8.713 |  |  |  |  |
-|  | at most 10 uW | schematic | 5.716 |  |  |  |  |
+|  | at most 10 uW | schematic | 5.717 |  |  |  |  |
 | Driver unit from krebb_ref, inside a factor 2 band about 65 nA | 46 to 92 nA | schematic | 67.42 | 68.37 | 59.13 | 61.02 | 72.5 |
 | Change of the driver unit from 1.4 to 1.8 V | -5 to 5 % | schematic | 1.753 | 2.263 | 1.71 | 1.871 | 1.988 |
-| Time after a 10 us supply ramp until the driver unit is within 2% of its final value | at most 1 us | schematic | 1.458 | 1.171 | 2.043 | 2.104 | 0.999 |
-| Supply power of krebb_ref with its three outputs | at most 2 uW | schematic | 1.147 |  |  |  |  |
-| VPW where LIM rises in a coarse pulse train, in every sample of a fixed-seed mismatch run | 0.4 to 0.48 V | schematic | 0.4292 to 0.4529 |  |  |  |  |
-| VDD - VNW where LIM rises in a coarse pulse train, in every sample of a fixed-seed mismatch run | 0.4 to 0.48 V | schematic | 0.4308 to 0.4556 |  |  |  |  |
-| Coarse VPW step into the well load, in every sample of a fixed-seed mismatch run | 8 to 16 mV | schematic | 9.387 to 14.8 |  |  |  |  |
-| Coarse VNW step into the well load, in every sample of a fixed-seed mismatch run | 8 to 16 mV | schematic | 9.577 to 14.51 |  |  |  |  |
+| Time after a 10 us supply ramp until the driver unit is within 2% of its final value | at most 1 us | schematic | 1.467 | 1.167 | 2.056 | 2.113 | 1.001 |
+| Supply power of krebb_ref with its three outputs | at most 2 uW | schematic | 1.42 |  |  |  |  |
+| VPW where LIM rises in a coarse pulse train, in every sample of a fixed-seed mismatch run | 0.4 to 0.48 V | schematic | 0.4248 to 0.4613 |  |  |  |  |
+| VDD - VNW where LIM rises in a coarse pulse train, in every sample of a fixed-seed mismatch run | 0.4 to 0.48 V | schematic | 0.4275 to 0.4645 |  |  |  |  |
+| Coarse VPW step into the well load, in every sample of a fixed-seed mismatch run | 8 to 16 mV | schematic | 10.27 to 13.88 |  |  |  |  |
+| Coarse VNW step into the well load, in every sample of a fixed-seed mismatch run | 8 to 16 mV | schematic | 9.844 to 14.36 |  |  |  |  |
 | Arbiter input offset with 100 ps input edges, sigma of a fixed-seed mismatch run | at most 10 ps | schematic | 1.327 |  |  |  |  |
 | Arbiter decides a 60 ps lead either way (0 or 1), in every sample | at least 1 | schematic | 1 |  |  |  |  |
 | Arbiter power at 10 MHz with its inputs 20 ps apart, driven by the input buffers | at most 0.5 uW | schematic | 0.4937 |  |  |  |  |
-| Fine over coarse forward VPW step at 0.25 V, as the loop model fits them from its pump run | 0.2 to 0.33 | extracted | 0.2682 | 0.2619 | 0.2574 | 0.2092 | 0.2638 |
-|  | 0.2 to 0.33 | schematic | 0.2682 | 0.2619 | 0.2574 | 0.2092 | 0.2638 |
-| Fine over coarse forward VNW step at 0.25 V, as the loop model fits them from its pump run | 0.2 to 0.33 | extracted | 0.2088 | 0.263 | 0.2692 | 0.259 | 0.262 |
-|  | 0.2 to 0.33 | schematic | 0.2088 | 0.263 | 0.2692 | 0.259 | 0.262 |
+| Fine over coarse forward VPW step at 0.25 V, as the loop model fits them from its pump run | 0.2 to 0.33 | extracted | 0.2682 | 0.2619 | 0.2593 | 0.273 | 0.2638 |
+|  | 0.2 to 0.33 | schematic | 0.2682 | 0.2619 | 0.2593 | 0.273 | 0.2638 |
+| Fine over coarse forward VNW step at 0.25 V, as the loop model fits them from its pump run | 0.2 to 0.33 | extracted | 0.2092 | 0.2631 | 0.2665 | 0.2589 | 0.262 |
+|  | 0.2 to 0.33 | schematic | 0.2092 | 0.2631 | 0.2665 | 0.2589 | 0.262 |
 | Loop model locks with the curves fitted at the corner (0 or 1) | at least 1 | extracted | 1 | 1 | 1 | 1 | 1 |
 |  | at least 1 | schematic | 1 | 1 | 1 | 1 | 1 |
 <!-- end of table -->
@@ -223,7 +223,7 @@ delay by 5 to 6% over 0.45 V, and both together by about 12% over 0.5 V.
 ![Monitor balance over mismatch](balance_histogram.png)
 
 The monitor balance error over 30 fixed-seed mismatch samples at tt (balance bench, CI run of
-signoff/krebb_core.toml, extracted krebb_core). Its 3-sigma bounds are -3.69% and +3.23%
+signoff/krebb_core.toml, extracted krebb_core). Its 3-sigma bounds are -3.99% and +3.74%
 against the 8% limit.
 
 ## Loop model
@@ -235,12 +235,12 @@ well voltage, the arbiter offsets and the well leakage. The controller's slot se
 dead zone and restart rule are written out in Python from the RTL. The model bench runs the block
 decks, fits the curves, runs the model at each corner and, at tt, runs the transistor loop too, so
 that row model_agreement compares the model's locked VPW with the transistors' in the same run
-(-4.9 mV in the CI run, -9.3 mV with the schematic krebb_core). The model's lock error, monitor balance and settling appear in the table
+(-4.9 mV in the CI run, -1.5 mV with the schematic krebb_core). The model's lock error, monitor balance and settling appear in the table
 above as the model line of those rows.
 
 The model's records below (budget, ramps, capture sweep, noise) were made on block runs from
-before the well drivers' limit reference gained its temperature boost, and they have not been
-rerun since. The model's figures in the table above come from the CI run.
+before the well drivers' limit reference gained its temperature boost and before krebb_ref
+gained its restart detector, and they have not been rerun since. The model's figures in the table above come from the CI run.
 
 The error budget (doc/model_budget.md, `make model-budget`) switches on one error source at a time.
 No source with a figure is over its share of the plan's split at any corner: the arbiter offset
@@ -299,29 +299,19 @@ capture edge sits at 0.94 D0 and EN rises 1 us after a 2 us supply ramp. The loo
 
 | Event | What the loop does | Figure at tt |
 |---|---|---|
-| EN low for 1 us while locked | LOCK falls at once, the controller resets and both wells clamp to their rails. When EN returns, acquisition starts from zero bias. | wells within 10 mV of the rails 0.30 us after EN falls; LOCK again 4.15 us after EN rises |
-| Capture edge out of reach (moved to 0.70 D0 for 8 us) | Both wells step forward until their limit comparators stop them, and LOCK falls after sixteen equal common decisions. When the edge returns, the loop steps back and locks again. LOCK first rises while the wells are still moving, falls once more on the restart rule and then holds. | VPW 0.416 V and VDD - VNW 0.432 V at most; LOCK falls 3.38 us after the move, first returns 1.58 us after the edge is back and holds from about 7 us after it |
-| LAUNCH lost (held low for 4 us) | The pump chosen for the last low phase stays on. Here it was a VNW forward step, which the limit stopped. When LAUNCH returns, LOCK stays high while fine steps walk the replica error back (at most 2.3%), then falls on the restart rule, and the loop locks again. | VDD - VNW 0.417 V at most; LOCK falls 3.18 us and returns 10.8 us after LAUNCH resumes |
+| EN low for 1 us while locked | LOCK falls at once, the controller resets and both wells clamp to their rails. When EN returns, acquisition starts from zero bias. | wells within 10 mV of the rails 0.30 us after EN falls; LOCK again 3.95 us after EN rises |
+| Capture edge out of reach (moved to 0.70 D0 for 8 us) | Both wells step forward until their limit comparators stop them, and LOCK falls after sixteen equal common decisions. When the edge returns, the loop steps back and locks again. LOCK first rises while the wells are still moving, falls once more on the restart rule and then holds. | VPW 0.423 V and VDD - VNW 0.436 V at most; LOCK falls 3.38 us after the move, first returns 1.58 us after the edge is back and holds from about 7 us after it |
+| LAUNCH lost (held low for 4 us) | The pump chosen for the last low phase stays on. Here it was a VPW forward step, which the limit stopped. When LAUNCH returns, LOCK stays high while fine steps walk the replica error back (at most 1.7%), then falls on the restart rule, and the loop locks again. | VPW 0.416 V at most; LOCK falls 5.08 us and returns 7.38 us after LAUNCH resumes |
 
-Over the whole run neither well goes beyond 0.433 V from its rail. The loop bench of the CI run
+Over the whole run neither well goes beyond 0.436 V from its rail. The loop bench of the CI run
 checks the worst case of a lost LAUNCH at every corner: LAUNCH stopped low in a forward common
 step, with both pumps on, so that both limits must assert (row limits_reached). The integrator
 should note three consequences. LOCK is no proof that the domain meets timing while LAUNCH is
 absent or just after it returns, because the controller only learns of the wells through the
 replica. A capture edge beyond the replica's reach leaves both wells at their limits with LOCK
 low, and the domain is then only as fast as 0.41 to 0.47 V of forward bias makes it (the limit trips of the five corners). Toggling EN
-costs a full acquisition (LOCK again 4.15 us after EN at tt, and the wells settle within 2.4 to
-3.5 us over the corners).
-
-krebb_ref fails to start again after a short supply interruption at 1.4 V, 0 C. With VDD off, the
-NMOS nodes of its core and start-up keep their charge far longer than an interruption, and that
-charge holds the start-up off when VDD returns. In the restart bench of the CI run (VDD off for 10
-us, EN raised 1 us after VDD is back, extracted krebb_core) the loop never locks again at ss, while
-at tt, ff, sf and fs it locks again 2.2 to 5.1 us after EN. krebb_ref alone (the ref_restart bench,
-schematic, run with `signoff sim`, since CI runs no bench without a row) stays off for more than 60
-us after four of six interruptions at ss (1, 10 and 100 us off, 2 us and 100 us ramps) and in half
-of the 24 cases at tt, ff, sf and fs at 1.4 V, 0 C, and takes up to 22 us after a 1 us interruption
-at sf and fs. A start from zero, with every node discharged, is not affected.
+costs a full acquisition (LOCK again 3.95 us after EN at tt, and the wells settle within 2.4 to
+5.5 us over the corners).
 
 ## Not yet done
 
@@ -332,13 +322,12 @@ prints. Each has at least three attempts recorded in the design notes.
 |---|---|---|
 | Monitor bias settling after VDD (bias bench, schematic) | 4.7 to 6.4 us | 1 us, the plan's budget |
 | krebb_ref within 2% after a 10 us supply ramp (ref bench, schematic) | 1.0 to 2.1 us | 1 us, the plan's budget |
-| Loop locks again after VDD is off for 10 us (restart bench, extracted krebb_core) | 0 at ss, 1 at tt, ff, sf and fs | 1 at every corner |
 | Reference current into VBN at sf, 1.8 V, 70 C (bias bench, schematic, `make crossings`) | 203.6 nA (228.7 nA with a trim on krebb_ref's monitor output, schematic, not yet adopted) | 216 to 324 nA |
 
 The first two delay the loop's start but not its settling, which stays within the 20 us limit at
 every corner, because the loop absorbs a bias that is still moving. The monitor bias cannot
 settle faster than krebb_ref's own tail allows (0.84 to 1.94 us over the corners), so the two
-rows are tied. Two stretch goals are missed as well: the analog power is 24.7 uW against
+rows are tied. Two stretch goals are missed as well: the analog power is 24.9 uW against
 20 uW, and the replica jitter is 6.5 ps rms against 5 ps (an estimate from .noise).
 
 Only krebb_core is drawn. The other blocks are schematics with estimated wire loads, so there is

@@ -592,19 +592,19 @@ kit's Monte Carlo would be worth making first. krebb_ref is as it was before the
 
 ## Reference: no restart after a short supply interruption
 
-With the supply off, the NMOS diode nodes of krebb_ref (bias_n, bias_r, core_gate_1 and the
-start-up's core_on) keep 0.25 to 0.52 V, because only their own subthreshold current discharges
-them, and at 0 C that takes far longer than an interruption. When VDD returns, core_on still holds
-the start-up's sense on and bias_r still holds its pull weak, so the kick never fires while the
-core carries almost nothing. The ref_restart bench (schematic, krebb_ref alone with the ref bench's
+In krebb_ref as first built, with the supply off, the NMOS diode nodes (bias_n, bias_r,
+core_gate_1 and the start-up's core_on) kept 0.25 to 0.52 V, because only their own subthreshold current discharges
+them, and at 0 C that takes far longer than an interruption. When VDD returned, core_on still held
+the start-up's sense on and bias_r still held its pull weak, so the kick never fired while the
+core carried almost nothing. The ref_restart bench (schematic, krebb_ref alone with the ref bench's
 loads, VDD off for 1, 10 and 100 us with 2 us and 100 us ramps) showed it at ss, where the driver
 unit was not back within 60 us in four of the six cases (run build/s2/out/v0/rr, Gear
 integration), and the restart bench showed the loop locking again at tt, ff, sf and fs but not at
 ss.
 
 Seven attempts, each on the six interruptions of that bench at the five corners, with the ref and
-bias benches beside them (schematic, runs under build/scratch/out and build/s2/out). None was
-kept, and krebb_ref is as it was.
+bias benches beside them (schematic, runs under build/scratch/out and build/s2/out). The seventh
+is the design now.
 
 1. A leak on core_on alone, an ideal 100 Mohm as a trial. core_on fell to 0.002 to 0.25 V, but at
    ss the unit came back only after 12 to 41 us, or not within 60 us in two cases, because the
@@ -658,15 +658,13 @@ kept, and krebb_ref is as it was.
    0 C). Whatever part of a clear on bias_r stays on makes new operating points of the core.
 7. No clear: the detector with hysteresis, the sense cut off while det is low, and a weak second
    pull (two W = 0.42, L = 20 PMOS in series, gates on det) that raises the kick while det is
-   low. This is the best so far (cell kept outside the project, runs build/s2/out/vR2 and
-   build/s2/mon/vR2). The unit came back 3.2 to 19.6 us after VDD in every case at the corners
+   low (runs build/s2/out/vR2 and build/s2/mon/vR2). The unit came back 3.2 to 19.6 us after VDD in every case at the corners
    and the crossings (0 with 100 us ramps), every operating point at the corners and crossings,
    with the monitor bench's loads and with the ref bench's, was at the unit, bias_settle moved by
-   at most 0.08% at the corners (4.90 to 6.43 us) and 0.3% at the crossings, and krebb_ref drew 1.42 uW at tt against 1.15 uW. It was not
-   kept because row ref_start got slower: 0.6% at tt, 0.7% at ff, 0.4% at sf and 2.76 us against
-   2.75 us at sf, 1.8 V, 70 C, the worst crossing. While det is low the kick runs without the
-   sense against it, so the start from zero overshoots a little more. Its restart bench was not
-   run. Sizes: copy W = 0.42, L = 1 from bias_p; leak five W = 0.42, L = 20 into a W = 2, L = 2
+   at most 0.08% at the corners (4.90 to 6.43 us) and 0.3% at the crossings, and krebb_ref drew
+   1.42 uW at tt against 1.15 uW. Row ref_start got 0.4 to 0.7% slower at tt, ff and sf, and
+   2.76 us against 2.75 us at sf, 1.8 V, 70 C, the worst crossing. It was first set aside for
+   that, and then kept, as described below. Sizes: copy W = 0.42, L = 1 from bias_p; leak five W = 0.42, L = 20 into a W = 2, L = 2
    diode; sink and switched second sink W = 0.42, L = 1 each; det held by a W = 2, L = 2 gate; an
    inverter of W = 0.42, L = 1 makes idle for the second sink's switch; the sense's source switch
    W = 8, L = 0.5 on det.
@@ -679,8 +677,50 @@ within 22 us at sf and fs, and still not within 60 us in four of six cases at ss
 cases at the 1.4 V, 0 C crossings. Attempts 1 to 4 were judged with the trapezoidal rule and were
 not rerun, so their longest figures may include that ringing.
 
-A repair must also leave the reference with one operating point on a steady supply: the benches
-that start from an operating point (monitor, the bias bench's second transient) find any other.
-Attempt 7 meets everything but the last 0.4 to 0.7% of ref_start; the cost appears to come from
-the cut sense (attempt 6 without its clear was as slow), and a kick that the sense still opposes in a start from zero would remove it. Row
-restart_locks stays listed, with attempt 7 as its best figure.
+The seventh attempt is now krebb_ref, drawn again from the sizes above. A repair had to leave the
+reference with one operating point on a steady supply, since the benches that start from an
+operating point (monitor, the bias bench's second transient) find any other. It was kept on
+these runs (schematic unless named):
+
+- ref_restart at the five corners, the nine crossings, and tt and ff at 1.4 V, 0 C (two corners of
+  the scratch configuration only): every case back, 3.2 to 19.6 us after VDD with 2 us ramps and at
+  once with 100 us ramps (runs build/s3/out/v8/ref_restart). The unchanged reference at tt and ff at
+  1.4 V, 0 C was not back within 60 us in four and two of six cases (runs
+  build/s3/out/v0/ref_restart).
+- The restart bench (extracted krebb_core) at the five corners: the loop locks again 2.15 to
+  9.05 us after EN, the longest at ss (runs build/s3/restart_*).
+- `make early` and `make crossings`, whose monitor and bias benches start from the operating
+  point: every row that held before holds, at the corners and the crossings. The monitor
+  figures moved by at most 0.01 mV and 0.01 ns at the corners, and by at most 0.5 mV of flip
+  point and 0.08 ns of balanced delay at the crossings, where the selectivities at fs, 1.4 V,
+  0 C fell by 4% and 2% (17.47 and 8.88, against at least 4).
+- Row ref_start moved by -0.3 to +0.7% at the corners and -0.3 to +1.2% at the crossings (the
+  most at fs, 1.4 V, 0 C: 0.942 against 0.930 us). At fs it went from 0.999 to 1.001 us, so the
+  row, listed already, now misses at every corner. Row bias_settle moved by -0.1 to +0.08% at
+  the corners and -0.15 to +0.16% at the crossings.
+- `signoff run` of both configurations before the commit (extracted krebb_core), with `make
+  schematic-run` and `make use-limits`: every row that held before holds. The loop's figures
+  moved as its step sequence changed: settling at ss went from 3.20 to 5.49 us (limit 20 us),
+  the analog power at tt from 24.65 to 24.87 uW, and the model's agreement on the schematic
+  core from -9.3 to -1.5 mV. The mismatch rows changed too (monitor balance -3.99 to +3.74% against
+  -3.69 to +3.23%): the fixed seed now also draws for the reference's new devices, which would
+  shift the later draws (not checked device by device). In the limits-of-use run the pump left on while LAUNCH was lost is now a
+  VPW step instead of a VNW step.
+- krebb_ref draws 1.42 uW at tt against 1.15 uW; the detector's leak and copy take nearly all of
+  it (108 and 44 nA at tt, ref bench).
+
+The cost in ref_start is not in the cut sense: with the sense's source on VSS again, or with the
+sinks at L = 1.5 or 2, ref_start stayed within 0.05% of the kept design (runs build/s3/out/vA,
+v8s1.5 and v8s2). It moves with the capacitance on det, which at fs floats at 0.44 to 0.58 V while
+VDD rises from 0.8 to 1.12 V, before the leak runs. With det_hold at W = 6, L = 6 (or a W = 64 sense
+switch, whose gate adds as much) ref_start was 0.3 to 0.5% faster than with the kept size at tt, ff,
+sf and fs and 3% faster at ss (runs vG and vE), but at W = 8, L = 8 it was 7% slower at ss and at W
+= 12, L = 12 52% slower (runs vI and vJ): det then stays low into the kick. A size that close to
+such a step was not taken, and det_hold stays at W = 2, L = 2.
+
+The kit's ss parameters give the W = 0.42, L = 20 PMOS (the leak and the second pull) a slightly
+negative Pclm (-0.001), which ngspice's model check rejects; signoff's runs, and so every figure
+here, skip that check. At L = 18 and below, and at the other process corners, the check passes.
+
+The loop model's records (`make model-budget`, `make model-ramp`, `make model-records`) were not
+rerun with the new reference.
