@@ -33,7 +33,7 @@ Xstartup_pull2_b startup det startup_pull2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=
 Xstartup_kick bias_p startup VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ slews the PMOS gates while the core is off
 
 * detector of the core's current
-Xdet_copy det bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ about a unit; short L so that it reads the core, not the kick
+Xdet_copy det bias_p VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ W/L 0.42 against the unit's 0.5, so near a unit, and a small load on bias_p
 Xdet_leak_a det_leak_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ a current that needs no core: five in series, 25 to 120 nA over the corners and crossings
 Xdet_leak_b det_leak_2 VSS det_leak_1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ second part
 Xdet_leak_c det_leak_3 VSS det_leak_2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42  $ third part
